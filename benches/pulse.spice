@@ -1,0 +1,164 @@
+Pulse bench for the spectroscopy channel
+* ============================================================================
+* pulse.spice  falling-order CR-RC2 pulse train with reset
+* ============================================================================
+
+.param vdd=3.3
+
+* ----------------------------------------------------------------------------
+* Pulse train
+* ----------------------------------------------------------------------------
+.param base     = 0.3
+.param peaking  = 1u
+.param tau      = {peaking/2}
+.param first    = 2u
+.param slot     = 15u
+.param late     = 7u
+.param width    = 200n
+.param edge     = 5n
+.param start_reset = 0.1u
+
+.param peak1    = 2.5
+.param peak2    = 2.0
+.param peak3    = 1.5
+.param peak4    = 1.0
+.param peak5    = 0.5
+
+.csparam first=first slot=slot peaking=peaking
+.csparam peak1=peak1 peak2=peak2 peak3=peak3 peak4=peak4 peak5=peak5
+
+* unit-height CR-RC2 shape, peak at x = 2*tau
+.func shape(x) {(max(x,0)/tau)**2*exp(-max(x,0)/tau)/(4*exp(-2))}
+
+* ----------------------------------------------------------------------------
+* Supplies and stimulus
+* ----------------------------------------------------------------------------
+Vground  vss    0      0
+Vsupply  vdd    vss    {vdd}
+Ibias    vdd    ibias  10u
+
+Bin      in     vss    V = {base + (peak1-base)*shape(time-first)
++                           + (peak2-base)*shape(time-first-slot)
++                           + (peak3-base)*shape(time-first-2*slot)
++                           + (peak4-base)*shape(time-first-3*slot)
++                           + (peak5-base)*shape(time-first-4*slot)}
+
+Vrst     rst    vss    pwl(0 0
++   {start_reset}          0  {start_reset+edge}          {vdd}  {start_reset+width}          {vdd}  {start_reset+width+edge}          0
++   {first+late}           0  {first+late+edge}           {vdd}  {first+late+width}           {vdd}  {first+late+width+edge}           0
++   {first+slot+late}      0  {first+slot+late+edge}      {vdd}  {first+slot+late+width}      {vdd}  {first+slot+late+width+edge}      0
++   {first+2*slot+late}    0  {first+2*slot+late+edge}    {vdd}  {first+2*slot+late+width}    {vdd}  {first+2*slot+late+width+edge}    0
++   {first+3*slot+late}    0  {first+3*slot+late+edge}    {vdd}  {first+3*slot+late+width}    {vdd}  {first+3*slot+late+width+edge}    0
++   {first+4*slot+late}    0  {first+4*slot+late+edge}    {vdd}  {first+4*slot+late+width}    {vdd}  {first+4*slot+late+width+edge}    0)
+
+* The marker only adds breakpoints at the input peaks. Without them the 5 ns
+* step can land either side of a peak and a fast detector overshoots by 10 uV.
+Vmark    mark   vss    pwl(0 0  {first+peaking} 0  {first+slot+peaking} 0  {first+2*slot+peaking} 0
++                           {first+3*slot+peaking} 0  {first+4*slot+peaking} 0  {first+5*slot} 0)
+Rmark    mark   vss    1k
+
+* ----------------------------------------------------------------------------
+* Device under test
+* ----------------------------------------------------------------------------
+xdut     vdd vss in out rst ibias  spectroscopy
+Cload    out    vss    1p
+
+* ----------------------------------------------------------------------------
+* Measurements
+* ----------------------------------------------------------------------------
+.control
+set num_threads=1
+set numdgt=10
+tran 1n 77u 0 5n
+
+* read instants and hold windows
+let pulse_start = first + slot*vector(5)
+let read = pulse_start + 6*peaking
+let start1 = pulse_start[0]
+let start2 = pulse_start[1]
+let start3 = pulse_start[2]
+let start4 = pulse_start[3]
+let start5 = pulse_start[4]
+let read1 = read[0]
+let read2 = read[1]
+let read3 = read[2]
+let read4 = read[3]
+let read5 = read[4]
+let quiet_from = first/2
+let quiet_to = first - 0.1*peaking
+let train_end = first + 5*slot
+
+* held value, highest hold and out at each read instant
+meas tran hold_2v5 find v(xdut.hold) at=$&read1
+meas tran hold_2v0 find v(xdut.hold) at=$&read2
+meas tran hold_1v5 find v(xdut.hold) at=$&read3
+meas tran hold_1v0 find v(xdut.hold) at=$&read4
+meas tran hold_0v5 find v(xdut.hold) at=$&read5
+
+meas tran top_2v5 max v(xdut.hold) from=$&start1 to=$&read1
+meas tran top_2v0 max v(xdut.hold) from=$&start2 to=$&read2
+meas tran top_1v5 max v(xdut.hold) from=$&start3 to=$&read3
+meas tran top_1v0 max v(xdut.hold) from=$&start4 to=$&read4
+meas tran top_0v5 max v(xdut.hold) from=$&start5 to=$&read5
+
+meas tran out_2v5 find v(out) at=$&read1
+meas tran out_2v0 find v(out) at=$&read2
+meas tran out_1v5 find v(out) at=$&read3
+meas tran out_1v0 find v(out) at=$&read4
+meas tran out_0v5 find v(out) at=$&read5
+
+meas tran supply_quiet avg i(vsupply) from=$&quiet_from to=$&quiet_to
+meas tran supply_train avg i(vsupply) from=$&first to=$&train_end
+
+* Each vector is built in one expression, so a failed measure leaves it undefined
+* and every figure that depends on it unprinted.
+let index = vector(5)
+let peak = peak1*(index eq 0) + peak2*(index eq 1) + peak3*(index eq 2) + peak4*(index eq 3) + peak5*(index eq 4)
+let held = hold_2v5*(index eq 0) + hold_2v0*(index eq 1) + hold_1v5*(index eq 2) + hold_1v0*(index eq 3) + hold_0v5*(index eq 4)
+let top = top_2v5*(index eq 0) + top_2v0*(index eq 1) + top_1v5*(index eq 2) + top_1v0*(index eq 3) + top_0v5*(index eq 4)
+let follower = out_2v5*(index eq 0) + out_2v0*(index eq 1) + out_1v5*(index eq 2) + out_1v0*(index eq 3) + out_0v5*(index eq 4)
+
+* held error
+let error = held - peak
+let error_max = vecmax(abs(error))
+let error_0v5 = error[4]
+let error_1v5 = error[2]
+let error_2v5 = error[0]
+
+* overshoot
+let overshoot = vecmax(top - peak)
+if overshoot lt 0
+  let overshoot = 0
+end
+
+* linearity against the least-squares line
+let peak_offset = peak - mean(peak)
+let held_offset = held - mean(held)
+let slope = mean(peak_offset*held_offset)/mean(peak_offset*peak_offset)
+let inl = vecmax(abs(held_offset - slope*peak_offset))
+
+* supply current
+* Ibias is fed from vdd, so i(vsupply) already carries the 10 uA reference.
+let idd = -supply_quiet
+if -supply_train gt idd
+  let idd = -supply_train
+end
+
+* hold-to-out gain between neighbouring peaks
+let pair = vector(4)
+let hold_step = (held[0]-held[1])*(pair eq 0) + (held[1]-held[2])*(pair eq 1) + (held[2]-held[3])*(pair eq 2) + (held[3]-held[4])*(pair eq 3)
+let out_step = (follower[0]-follower[1])*(pair eq 0) + (follower[1]-follower[2])*(pair eq 1) + (follower[2]-follower[3])*(pair eq 2) + (follower[3]-follower[4])*(pair eq 3)
+
+* figures
+print error_max error_0v5 error_1v5 error_2v5 overshoot inl idd
+
+* The gain is left unprinted when two held values lie within 1 mV, because the
+* ratio then means nothing (a dead reset holds every pulse at the first peak).
+if vecmin(abs(hold_step)) gt 1m
+  let out_gain_min = vecmin(out_step/hold_step)
+  print out_gain_min
+else
+  echo "out_gain_min undefined, held values within 1 mV of each other"
+end
+.endc
+.end
