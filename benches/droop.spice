@@ -91,12 +91,12 @@ let change_2v5 = trace[$late1,$last1] - trace[$first1,$early1]
 let change_0v5 = trace[$late2,$last2] - trace[$first2,$early2]
 let droop_2v5 = vecmax(abs(change_2v5))/10u
 let droop_0v5 = vecmax(abs(change_0v5))/10u
-let droop = droop_2v5
-if droop_0v5 gt droop
-  let droop = droop_0v5
-end
+let level = vector(2)
+let droop = vecmax(droop_2v5*(level eq 0) + droop_0v5*(level eq 1))
 
 * figures
-print droop droop_0v5 droop_2v5
+print droop
+print droop_0v5
+print droop_2v5
 .endc
 .end

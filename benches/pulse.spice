@@ -139,10 +139,8 @@ let inl = vecmax(abs(held_offset - slope*peak_offset))
 
 * supply current
 * Ibias is fed from vdd, so i(vsupply) already carries the 10 uA reference.
-let idd = -supply_quiet
-if -supply_train gt idd
-  let idd = -supply_train
-end
+let window = vector(2)
+let idd = vecmax(-supply_quiet*(window eq 0) - supply_train*(window eq 1))
 
 * hold-to-out gain between neighbouring peaks
 let pair = vector(4)
@@ -150,7 +148,13 @@ let hold_step = (held[0]-held[1])*(pair eq 0) + (held[1]-held[2])*(pair eq 1) + 
 let out_step = (follower[0]-follower[1])*(pair eq 0) + (follower[1]-follower[2])*(pair eq 1) + (follower[2]-follower[3])*(pair eq 2) + (follower[3]-follower[4])*(pair eq 3)
 
 * figures
-print error_max error_0v5 error_1v5 error_2v5 overshoot inl idd
+print error_max
+print error_0v5
+print error_1v5
+print error_2v5
+print overshoot
+print inl
+print idd
 
 * The gain is left unprinted when two held values lie within 1 mV, because the
 * ratio then means nothing (a dead reset holds every pulse at the first peak).

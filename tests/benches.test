@@ -14,8 +14,8 @@ proc pulse {case params expected {standin standin.spice}} {
     bench::compare [bench::run $case pulse.spice $standin $params] $expected
 }
 
-proc droop {case params expected} {
-    bench::compare [bench::run $case droop.spice standin.spice $params] $expected
+proc droop {case params expected {standin standin.spice}} {
+    bench::compare [bench::run $case droop.spice $standin $params] $expected
 }
 
 # Stand-in defaults: ideal detector, out = 0.05 + 0.9*hold, no supply current
@@ -230,5 +230,14 @@ test droop-inside {constant 4.95 V/s} \
     -constraints [bench::constraint droop-inside] -body {
     droop droop-inside {standin_droop0 4.95} {droop 4.95 droop_0v5 4.95 droop_2v5 4.95}
 } -result {}
+
+test droop-no-hold-net {missing hold net fails every droop figure} \
+    -constraints [bench::constraint droop-no-hold-net] -body {
+    set problems [droop droop-no-hold-net {} {droop 0 droop_0v5 0 droop_2v5 0} standin_nohold.spice]
+    list [regexp {fault: } $problems] \
+        [regexp {droop missing} $problems] \
+        [regexp {droop_0v5 missing} $problems] \
+        [regexp {droop_2v5 missing} $problems]
+} -result {1 1 1 1}
 
 cleanupTests

@@ -21,7 +21,7 @@
 .param standin_offset    = 0.05
 .param standin_gain      = 0.9
 .param standin_gain2     = 0
-* 0 gives a dead reset, 0 for alive gives a hold that never rises
+* a reset of 0 leaves the hold untouched, alive of 0 keeps it at vss
 .param standin_reset     = 1
 .param standin_alive     = 1
 
