@@ -1,0 +1,47 @@
+# Golden
+
+Golden sizes CMOS peak-detect-and-hold (PDH) channels on the SKY130 5 V devices, running from a 3.3 V supply, and ships them as hard blocks. The first block is the spectroscopy channel: a classical PDH with the Kruiskamp-Leenaerts current-mirror compensation and a lead-lag resistor, a native NMOS folded-cascode OTA, a 2 pF MIM hold capacitor, a reset switch and a source-follower readout. It is drawn in xschem, laid out by a Magic Tcl generator, and simulated after extraction over corners and mismatch.
+
+## 1 Commands
+
+The two commands below are run from the repository root.
+
+| Command | What it does |
+|---|---|
+| `make` | builds the channel's sizes, xschem schematic and netlist, layout (GDS) and LEF under `build/spectroscopy/` |
+| `make test` | builds, runs the project's own tests, runs `signoff run signoff/spectroscopy.toml` once and prints `signoff/pending` |
+
+## 2 Sign-off
+
+The channel is signed off by `signoff`, the sign-off command installed on the machine. Its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on the pending list `signoff/pending`, which CI prints. The specification is `signoff/spectroscopy.limits.toml`, an unchanged copy of the locked file.
+
+## 3 Tools
+
+The build and the tests need the tools below, all found on the PATH, and the sky130A PDK under `$PDK_ROOT`.
+
+| Tool | Used for |
+|---|---|
+| signoff | DRC, LVS, extraction, the benches over corners and mismatch, and the planted faults |
+| ngspice | benches and the own tests |
+| xschem | the channel schematic and its netlist |
+| Magic | layout generator, LEF |
+| netgen, KLayout | LVS and DRC, called by `signoff` |
+| tclsh 8.6 with tcllib | the generators and the tests |
+| GNU make, patch, rsync | build and fault copies |
+
+`.ci/run` installs the Debian packages that are missing and then calls `make test`.
+
+## 4 Repository
+
+The table below gives the folders.
+
+| Folder | Content |
+|---|---|
+| golden/ | device list and wiring of the channel |
+| profiles/ | channel sizes (hand sizes in this release) |
+| xschem/ | schematic generator and the generated schematic |
+| layout/ | Magic Tcl layout generator |
+| benches/ | sign-off benches |
+| signoff/ | configuration, locked limits copy, pending list |
+| tests/ | tcltest suites, `cases/` written here, `fixtures/` taken from elsewhere, `faults/` patches |
+| docs/ | sizing note and review table |
