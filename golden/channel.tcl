@@ -28,6 +28,7 @@ set channel_devices {
     ML2   nfet_g5v0d10v5     {s2    f1    vss  vss}
     MS    nfet_g5v0d10v5     {gate  ncas  x    vss}
     MG    pfet_g5v0d10v5     {gate  gate  vdd  vdd}
+    MBL   pfet_g5v0d10v5     {gate  pb    vdd  vdd}
     M1    pfet_g5v0d10v5     {sense gate  vdd  vdd}
     RH    res_high_po_0p35   {sense hold  vss}
     CH    cap_mim_m3_1       {hold  vss}

@@ -28,6 +28,7 @@ set sizes {
     ML2   {w 4     l 2    m 4}
     MS    {w 8     l 0.5  m 1}
     MG    {w 0.42  l 0.5  m 16}
+    MBL   {w 0.42  l 20   m 1}
     M1    {w 0.42  l 0.5  m 4}
     RH    {w 0.35  l 3.7  m 1}
     CH    {w 15.7  l 15.7 m 4}
