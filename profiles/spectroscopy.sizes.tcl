@@ -30,7 +30,7 @@ set sizes {
     MG    {w 0.42  l 0.5  m 16}
     MBL   {w 0.42  l 20   m 1}
     M1    {w 0.42  l 0.5  m 4}
-    RH    {w 0.35  l 3.7  m 1}
+    RH    {w 0.35  l 3.4  m 1}
     CH    {w 15.7  l 15.7 m 4}
     MR    {w 0.42  l 1    m 1}
     MF    {w 10    l 1    m 1}
