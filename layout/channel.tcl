@@ -39,10 +39,6 @@ set nmos_order {MNB MNB2 MNB3 MNB4 MFB MT MI1 MI2 ML1 ML2 MN3 MN4 MS MR RH MF}
 # Drawing helpers
 # ------------------------------------------------------------------
 
-proc um {value} {
-    return [expr {int(round($value * 200.0))}]
-}
-
 proc rect {layer x1 y1 x2 y2} {
     box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
         [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
@@ -134,13 +130,16 @@ proc overlaps {a b} {
 # Place a generated device, write its cell and return its geometry in
 # the cell's own coordinates together with the instance offset.
 proc generate {name device parameters} {
-    global build
+    global build generated
     box values 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__$device $name {*}$parameters
     set cell [instance list celldef $name]
-    cellname filepath $cell $build
-    writeall force $cell
-    set layers [read_rects $build/$cell.mag]
+    if {![dict exists $generated $cell]} {
+        cellname filepath $cell $build
+        writeall force $cell
+        dict set generated $cell [read_rects $build/$cell.mag]
+    }
+    set layers [dict get $generated $cell]
     select cell $name
     lassign [box values] ix iy
     lassign [bounds [rects_of $layers *]] cx cy
@@ -262,6 +261,7 @@ proc place_row {names side edge_y} {
             if {$m != 1} {error "$name: only one resistor unit is drawn"}
             set parameters [list w $w l $l guard 1 hv_guard 1 $near_via 100]
         } else {
+            # Units are drawn as fingers of one device, which LVS merges.
             set parameters [list w $w l $l nf $m m 1 guard 1 $near_via 100 \
                 topc [expr {$side eq "up"}] botc [expr {$side ne "up"}]]
         }
@@ -325,6 +325,9 @@ proc place_capacitor {name x0 y_low y_track} {
     set dy [expr {$base - $y1}]
     move_instance $name [expr {$dx - $ox}] [expr {$dy - $oy}]
 
+    # Bottom plates of the array, joined in one sheet
+    rect m3 $x0 $base [expr {$x2 + $dx}] [expr {$y2 + $dy}]
+
     set plates {}
     foreach plate [rects_of $layers mimcapcontact] {
         lassign $plate a b c d
@@ -376,8 +379,9 @@ proc draw_channel {} {
             if {$net ni $lower_nets} {lappend lower_nets $net}
         }
     }
-    # The ground track runs lowest, beside the capacitor plate.
-    set lower_nets [concat [lsearch -all -inline -not $lower_nets vss] vss]
+    # The bottom plate track runs lowest, so that the plate can reach it.
+    set plate_net [lindex [dict get $nets $capacitor] 1]
+    set lower_nets [concat [lsearch -all -inline -not $lower_nets $plate_net] $plate_net]
 
     set half [expr {$track_width / 2}]
     set y [expr {-$row_clearance - $half}]
@@ -395,6 +399,7 @@ proc draw_channel {} {
     # Rows
     cellname create ${top}_placed
     load ${top}_placed
+    units internal
     snap internal
     set pins {}
     set wires {}
@@ -405,6 +410,8 @@ proc draw_channel {} {
     foreach wire $wires {
         rect {*}$wire
     }
+    # One n-well spans the whole PMOS row, so that no gap between two
+    # device wells falls under the well spacing rule.
     lassign [bounds $nwells] x1 y1 x2 y2
     rect nwell $x1 $y1 $x2 $y2
 
@@ -442,12 +449,13 @@ proc draw_channel {} {
     set hold_x [expr {$x + $zone_margin}]
     set cap_x [expr {$hold_x + $cap_clearance}]
     set hold_net [lindex [dict get $nets $capacitor] 0]
-    set plate_net [lindex [dict get $nets $capacitor] 1]
     lassign [place_capacitor $capacitor $cap_x [lindex $lower_box 1] \
         [dict get $track_y up,$plate_net]] plate plates metal4_top
     dict lappend reach up,$plate_net [expr {[lindex $plate 0] + 100}]
     dict lappend reach up,$hold_net $hold_x
 
+    # The kit brings every bottom plate up to metal4 beside its unit, so
+    # the top plates are joined by a bar above the array, clear of those.
     set bar_y [expr {$metal4_top + $bar_clearance}]
     set bar_top [expr {$bar_y + $bar_width}]
     set column_x {}
@@ -488,6 +496,7 @@ proc finish {spans} {
     global top build channel_ports
     flatten $top
     load $top
+    units internal
     snap internal
     set index 1
     foreach port $channel_ports {
@@ -501,13 +510,15 @@ proc finish {spans} {
         label $probe c m3
     }
     select clear
-    save $build/$top
+    cellname filepath $top $build
+    writeall force $top
     gds write $build/$top.gds
     lef write $build/$top.lef
 }
 
 proc main {} {
-    global build
+    global build generated
+    set generated [dict create]
     file mkdir $build
     load_design
     set spans [draw_channel]
