@@ -1,0 +1,166 @@
+# ============================================================================
+# profile.tcl  channel profile reader
+# ============================================================================
+
+package require Tcl 8.6
+
+namespace eval golden::profile {
+    variable keys {
+        name slope_max hold_cap accuracy vdd cgp
+        input_min input_max baseline peaking_time
+    }
+    variable number {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
+    variable word   {^[a-z][a-z0-9_]*$}
+}
+
+proc golden::profile::refuse {message} {
+    return -code error -errorcode {GOLDEN PROFILE} $message
+}
+
+# ----------------------------------------------------------------------------
+# Single values
+# ----------------------------------------------------------------------------
+# Returns the reason a value is refused, or an empty string. The number is
+# converted with scan rather than expr, because expr reads a leading zero as
+# octal where SPICE reads it as decimal.
+proc golden::profile::check {key text numberName} {
+    variable number
+    variable word
+    upvar 1 $numberName value
+
+    if {$key eq "name"} {
+        if {![regexp $word $text]} {
+            return "value $text is not a lower-case word"
+        }
+        set value $text
+        return {}
+    }
+
+    if {![regexp $number $text] || [scan $text %g parsed] != 1
+            || !($parsed > -Inf && $parsed < Inf)} {
+        return "value $text is not a plain number"
+    }
+    set value $parsed
+
+    switch -- $key {
+        slope_max - hold_cap - vdd - peaking_time {
+            if {$value <= 0} {
+                return "value $text must be above zero"
+            }
+        }
+        cgp {
+            if {$value < 0} {
+                return "value $text must not be negative"
+            }
+        }
+        accuracy {
+            if {$value <= 0 || $value >= 1} {
+                return "value $text must lie between 0 and 1, both excluded"
+            }
+        }
+        baseline {
+            if {$value < 0} {
+                return "value $text must not be negative"
+            }
+        }
+    }
+    return {}
+}
+
+# ----------------------------------------------------------------------------
+# Reader
+# ----------------------------------------------------------------------------
+proc golden::profile::read {path} {
+    variable keys
+
+    if {![file isfile $path] || ![file readable $path]} {
+        refuse "$path: no such file"
+    }
+    set channel [open $path]
+    set text [::read $channel]
+    close $channel
+
+    if {[string index $text end] eq "\n"} {
+        set text [string range $text 0 end-1]
+    }
+    set lines [expr {$text eq "" ? {} : [split $text \n]}]
+
+    # Each fault is {line key reason}. Every line is checked before one is
+    # reported, so that the lowest line wins whatever kind of fault it holds.
+    set faults {}
+    set values {}
+    set texts  {}
+    set where  {}
+    set count  0
+
+    # Line checks
+    foreach line $lines {
+        incr count
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+
+        if {![regexp {^(\S+)\s+(\S+)(?:\s+#.*)?$} $line -> key text]} {
+            regexp {^\S+} $line key
+            lappend faults [list $count $key "expected exactly a key and a value"]
+            continue
+        }
+        if {$key ni $keys} {
+            lappend faults [list $count $key "unknown key"]
+            continue
+        }
+        if {[dict exists $where $key]} {
+            lappend faults [list $count $key "given twice, first on line [dict get $where $key]"]
+            continue
+        }
+        dict set where $key $count
+
+        set reason [check $key $text value]
+        if {[info exists value]} {
+            dict set values $key $value
+            dict set texts  $key $text
+            unset value
+        }
+        if {$reason ne ""} {
+            lappend faults [list $count $key $reason]
+        }
+    }
+
+    # Cross checks
+    # Each rule is charged to the line of its first key, and is skipped when
+    # either value did not read as a number.
+    foreach {key relation other reason} {
+        input_max <  vdd       "must be below vdd"
+        input_min <= input_max "must not exceed input_max"
+        baseline  <  input_min "must be below input_min"
+    } {
+        if {![dict exists $values $key] || ![dict exists $values $other]} {
+            continue
+        }
+        set value [dict get $values $key]
+        set limit [dict get $values $other]
+        if {![expr "\$value $relation \$limit"]} {
+            lappend faults [list [dict get $where $key] $key \
+                "value [dict get $texts $key] $reason ([dict get $texts $other])"]
+        }
+    }
+
+    if {[llength $faults]} {
+        lassign [lindex [lsort -integer -index 0 $faults] 0] line key reason
+        refuse "$path:$line: key $key: $reason"
+    }
+
+    # Missing keys
+    foreach key $keys {
+        if {![dict exists $where $key]} {
+            refuse "$path:[expr {$count + 1}]: key $key: missing"
+        }
+    }
+
+    set profile {}
+    foreach key $keys {
+        dict set profile $key [dict get $values $key]
+    }
+    return $profile
+}

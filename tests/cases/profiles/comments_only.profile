@@ -1,0 +1,1 @@
+# comment and nothing else

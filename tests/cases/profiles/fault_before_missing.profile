@@ -1,0 +1,10 @@
+# bad number and a missing key
+name            spectroscopy
+slope_max       3.75e6
+hold_cap        2p
+accuracy        0.01
+vdd             3.3
+cgp             50e-15
+input_min       0.5
+input_max       2.5
+peaking_time    1.0e-6

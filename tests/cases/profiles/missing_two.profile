@@ -1,0 +1,9 @@
+# vdd and baseline left out
+name            spectroscopy
+slope_max       3.75e6
+hold_cap        2.0e-12
+accuracy        0.01
+cgp             50e-15
+input_min       0.5
+input_max       2.5
+peaking_time    1.0e-6
