@@ -5,16 +5,26 @@
 NAME     ?= spectroscopy
 BUILD    := build/$(NAME)
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
 # xschem needs a .xschem folder in HOME, which is empty in CI
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all schematic layout test own-tests signoff clean
+.PHONY: all constants schematic layout test own-tests signoff clean
 .DELETE_ON_ERROR:
 
-all: $(BUILD)/$(NAME).spice $(BUILD)/$(NAME).gds $(BUILD)/$(NAME).lef
+all: $(BUILD)/constants.tcl $(BUILD)/$(NAME).spice $(BUILD)/$(NAME).gds $(BUILD)/$(NAME).lef
+
+# ------------------------------------------------------------------
+# Process constants
+# ------------------------------------------------------------------
+
+$(BUILD)/constants.tcl: profiles/$(NAME).profile bin/golden $(wildcard golden/*.tcl golden/decks/*.spice golden/misses)
+	tclsh bin/golden constants profiles/$(NAME).profile
+
+constants: $(BUILD)/constants.tcl
 
 # ------------------------------------------------------------------
 # Sizes and schematic

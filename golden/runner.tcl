@@ -5,7 +5,8 @@
 package require Tcl 8.6
 
 namespace eval golden::runner {
-    variable ngspice ngspice
+    variable ngspice  ngspice
+    variable progress stderr
 
     # Each run gets this .spiceinit. The folder is also HOME for the run,
     # so no user's .spiceinit can creep in.
@@ -252,7 +253,8 @@ proc golden::runner::run_all {runs args} {
     }
 
     set jobs [expr {min($jobs, [llength $runs])}]
-    puts stderr "golden: $label: [llength $runs] runs on $jobs workers"
+    variable progress
+    puts $progress "golden: $label: [llength $runs] runs on $jobs workers"
 
     array unset state
     array set state [list runs $runs next $jobs active 0 error "" \
@@ -273,6 +275,6 @@ proc golden::runner::run_all {runs args} {
     if {$error ne ""} {
         return -code error -errorcode {GOLDEN RUN} $error
     }
-    puts stderr "golden: $label: done"
+    puts $progress "golden: $label: done"
     return $results
 }

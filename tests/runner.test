@@ -8,6 +8,9 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root golden runner.tcl]
 
+# tcltest counts any output on stderr as a failed file
+set golden::runner::progress [open /dev/null w]
+
 set cases [file join $root tests cases runner]
 set work  [file join $root build runnertest]
 

@@ -8,7 +8,7 @@ The two commands below are run from the repository root.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the channel's sizes, xschem schematic and netlist, layout (GDS) and LEF under `build/spectroscopy/` |
+| `make` | measures the process constants, then builds the channel's sizes, xschem schematic and netlist, layout (GDS) and LEF under `build/spectroscopy/` |
 | `make test` | builds, runs the project's own tests, runs `signoff run signoff/spectroscopy.toml` once and prints `signoff/pending` |
 
 ## 2 Sign-off
@@ -22,7 +22,7 @@ The build and the tests need the tools below, all found on the PATH, and the sky
 | Tool | Used for |
 |---|---|
 | signoff | DRC, LVS, extraction, the benches over corners and mismatch, and the planted faults |
-| ngspice | benches and the own tests |
+| ngspice | benches, the own tests and the sizing tool's runs |
 | xschem | the channel schematic and its netlist |
 | Magic | layout generator, LEF |
 | netgen, KLayout | LVS and DRC, called by `signoff` |
@@ -31,14 +31,26 @@ The build and the tests need the tools below, all found on the PATH, and the sky
 
 `.ci/run` installs the Debian packages that are missing and then calls `make test`.
 
-## 4 Repository
+## 4 Sizing tool
+
+`bin/golden` is the sizing tool, a tclsh script. In this release it reads a channel profile (`profiles/spectroscopy.profile`) and measures the process constants of the channel's devices in ngspice.
+
+| Command | What it does |
+|---|---|
+| `bin/golden constants PROFILE` | measures mu Cox, VT, Cox, eta, xi and Avt of the profile's devices and the M1 drive data, and writes `build/NAME/constants.tcl` with the deck of each value |
+| `bin/golden --help` | prints the usage |
+
+A profile that is missing a key, has an unknown key, a value that is not a number or a value out of range is refused with its file, line and key, and nothing is written. Each ngspice run has its own folder under `build/NAME/constants/` and one thread, and a failed run, a figure that did not print or an unparsed line stops the tool with the deck's name. Every kind of constant is compared at one point with a hand calculation or a second simulation, and a comparison outside a ratio of 0.7 to 1.4 stops the tool unless it stands in `golden/misses`.
+
+## 5 Repository
 
 The table below gives the folders.
 
 | Folder | Content |
 |---|---|
-| golden/ | device list and wiring of the channel |
-| profiles/ | channel sizes (hand sizes in this release) |
+| bin/ | the `golden` command |
+| golden/ | device list and wiring of the channel, the tool's Tcl sources and its ngspice decks (`decks/`) |
+| profiles/ | channel profiles and the channel's hand sizes |
 | xschem/ | schematic generator and the generated schematic |
 | layout/ | Magic Tcl layout generator |
 | benches/ | sign-off benches |

@@ -7,8 +7,8 @@ Each finding of the plan's design review is listed below with the test or run of
 | Finding | Subject | Covered by |
 |---|---|---|
 | DR-1 | M1 as four minimum-length units | sizes file (M1 four 0.42/0.5 um units), the pulse bench through the peak_error row, and the m1_width_quartered fault, which removes three units and must break peak_error |
-| DR-2 | M1 and mirror at the worst binding point | the sizing note's M1 drive run at ss, 3.0 V, -40 C and 85 C (hand check, not a test), and the peak_error row at ss, 3.0 V, -40 C and 85 C in sign-off. The sizing tool's own drive check comes with the sizing tool and is not built yet |
-| DR-3 | input-pair area and the mismatch rows | the error_sigma rows (40 samples at tt in sign-off). The sizing tool's sigma floor is not built yet |
+| DR-2 | M1 and mirror at the worst binding point | `bin/golden constants` measures the gate voltage at which M1's four units carry Ch V'imax at tt and at ss, 3.0 V, -40 C and 85 C, and compares the current at that gate with Ch V'imax in a second run. The peak_error row runs at ss, 3.0 V, -40 C and 85 C in sign-off. The 0.3 V margin check against the OTA's lowest output comes with the sizing and is not built yet |
+| DR-3 | input-pair area and the mismatch rows | the error_sigma rows (40 samples at tt in sign-off). `bin/golden constants` measures Avt of the native pair device from 200-sample Monte Carlo runs at two areas and compares it with a third area. The sizing tool's sigma floor is not built yet |
 | DR-4 | invariants that can pass on a clean design | not covered yet: the invariants are not built (pending row golden:invariants) |
 | DR-5 | electron mobility reaching a compared figure | not covered yet: the M1-drive invariant and its fault are not built (pending rows golden:invariants and the electron_mobility fault) |
 | DR-6 | sign-off run once in CI | `.ci/run` calls `make test` once, and `make test` calls `signoff run` once. The default `make` target builds only the sizes, schematic, netlist, layout and LEF |
