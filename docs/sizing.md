@@ -18,6 +18,8 @@ The table below lists the device figures used in the hand calculation.
 | Avt, nfet_05v0_nvt pair | 8.0 mV um | plan, Section 3.3 |
 | eta, xi | 1/5, 1/3 | the paper's values after Eqs. 3 and 6 |
 
+The sizing tool's `bin/golden constants`, run by `make` on 2026-12-22, measures the same figures on 10 um wide devices. It gives Cox = 2.84 fF/um2 for pfet_g5v0d10v5 from the difference of two lengths in an AC run, mu Cox = 41.7 uA/V2 and VT = 0.82 V at L = 0.5 um from a square-law fit between 1.2 V and 1.6 V of Vsg, eta = 0.14, and Avt = 8.56 mV um for the native pair from 200-sample Monte Carlo runs. The hand figure of mu Cox above is 0.58 of the tool's, because it was fitted on M1's own 0.42 um units at a higher Vsg. No size below rests on that fit alone, since the M1 gate voltages come from the drive run on M1's own units, which the tool repeats (2.18 V at tt, 1.68 V and 1.84 V at ss, 3.0 V, -40 C and 85 C).
+
 ## 3 M1 and Mg
 
 M1 is four pfet_g5v0d10v5 units of 0.42 um by 0.5 um at the kit's minimum length (DR-1). Eq. 2, the limiting case with Vg,min = 0, asks only for W/L >= 2 Ch V'imax / (mu Cox (VDD - VT)^2) = 15e-6 / (24e-6 x 7.6) = 0.083, so four units (W/L = 3.36) are about 40 times the paper's smallest M1. Eq. 1 is then solved for the gate voltage at which M1 carries 7.5 uA. The run `m1_drive.spice` gives 2.20 V at tt, 3.3 V, 27 C, and the same deck at ss, 3.0 V gives 1.72 V at -40 C and 1.88 V at 85 C. The OTA's output stage pulls `gate` down to about 0.8 V, so the full-slope gate stays more than 0.3 V above the lowest output at the worst binding point (DR-2).
