@@ -28,6 +28,8 @@ lambda = 4, so Mg is 16 equal units of M1's size (Lg = L). The OTA's largest sin
 
 The stability bound C.9 reads A0,max < Ch / (Cox W L (1/3 + eta)) = 2 pF / (2.5 fF x 0.53) = 1500 for this M1. The OTA's gain to `gate` with Mg removed is 2.3e4 (run `a0max.spice`), so C.9 is not met and C.5 would ask for lambda of several hundred. The minimum damping of C.4 falls where r_g g_m = 1/lambda, that is where M1 carries well under a nanoampere, within a few nanoseconds of the peak of a 1 us CR-RC2 pulse. The overshoot bench over the nine corner points prints at most 0.13 mV on the schematic (Section 7), so lambda is set by the sink current and the mirror area, not by C.5. This departs from Section 3.2 of the plan, which keeps A0,max between 100 and 300, and it is recorded in the review table.
 
+A resistive pull-up on `gate` in place of MBL was tried on 2026-12-22 to bring A0,max inside C.9. Five res_xhigh_po_0p35 strips of 0.35 um by 18 um in series (about 660 kOhm at tt) gave A0,max = 173 at tt, 3.3 V, 27 C (run `a0max.spice` on that netlist) and 129 to 242 at the ss and ff points in a study run that is not committed. The extracted channel met every row in `make test` (overshoot 1.01 mV, peak error 7.7 mV), and C.7 asked for lambda of about 1.1 with the schematic's 8 fF on `gate`. The schematic pulse bench at tt, 27 C, however, settled in an operating point with `gate` at 4.6 V, above vdd, and held nothing for the whole train, and some of the 40 mismatch samples did the same. The pull-up was not adopted, because a channel that can settle dead must not ship. Its start-up must be understood before the OTA is changed.
+
 ## 4 OTA input pair and bias
 
 The pair is two nfet_05v0_nvt devices of W/L = 10/1. Eq. 10 gives Avt / sqrt(Wi Li) = 8.0 / sqrt(10) = 2.5 mV, inside the 3.5 mV floor of the pair (DR-3). The folded-cascode loads add their own offset, and the 40-sample mismatch run on the schematic gives 3.5 mV to 3.8 mV of error sigma at the three peaks. Eq. 11 in the paper's form, 2.2 V x Cox Wi Li (2/3 + eta) / (2 Ch) = 14 mV, charges the whole input step to the hold node. In this OTA the hold-side device keeps the common source near `sense` once the input has fallen, so the step reaches the hold node only through that node's small swing (DR-10). Eq. 13, Vhp Cox Wi Li / (3 Ch) = 12 mV, is an upper bound in the same way. Neither coupling shows as a step in the held value on the pulse bench.
