@@ -28,7 +28,7 @@ lambda = 4, so Mg is 16 equal units of M1's size (Lg = L). The OTA's largest sin
 
 The stability bound C.9 reads A0,max < Ch / (Cox W L (1/3 + eta)) = 2 pF / (2.5 fF x 0.53) = 1500 for this M1. The OTA's gain to `gate` with Mg removed is 2.3e4 (run `a0max.spice`), so C.9 is not met and C.5 would ask for lambda of several hundred. The minimum damping of C.4 falls where r_g g_m = 1/lambda, that is where M1 carries well under a nanoampere, within a few nanoseconds of the peak of a 1 us CR-RC2 pulse. The overshoot bench over the nine corner points prints at most 0.13 mV on the schematic (Section 7), so lambda is set by the sink current and the mirror area, not by C.5. This departs from Section 3.2 of the plan, which keeps A0,max between 100 and 300, and it is recorded in the review table.
 
-A resistive pull-up on `gate` in place of MBL was tried on 2026-12-22 to bring A0,max inside C.9. Five res_xhigh_po_0p35 strips of 0.35 um by 18 um in series (about 660 kOhm at tt) gave A0,max = 173 at tt, 3.3 V, 27 C (run `a0max.spice` on that netlist) and 129 to 242 at the ss and ff points in a study run that is not committed. The extracted channel met every row in `make test` (overshoot 1.01 mV, peak error 7.7 mV), and C.7 asked for lambda of about 1.1 with the schematic's 8 fF on `gate`. The schematic pulse bench at tt, 27 C, however, settled in an operating point with `gate` at 4.6 V, above vdd, and held nothing for the whole train, and some of the 40 mismatch samples did the same. The pull-up was not adopted, because a channel that can settle dead must not ship. Its start-up must be understood before the OTA is changed.
+A resistive pull-up on `gate` in place of MBL was tried on 2026-12-22 to bring A0,max inside C.9. Five res_xhigh_po_0p35 strips of 0.35 um by 18 um in series (about 660 kOhm at tt) gave A0,max = 173 at tt, 3.3 V, 27 C (run `a0max.spice` on that netlist) and 129 to 242 at the ss and ff points in a study run that is not committed. The extracted channel met every row in `make test` (overshoot 1.01 mV, peak error 7.7 mV), and C.7 asked for lambda of about 1.1 with the schematic's 8 fF on `gate`. The schematic pulse bench at tt, 27 C, however, settled in an operating point with `gate` at 4.6 V, above vdd, and held nothing for the whole train, and some of the 40 mismatch samples did the same. With the five strips replaced by an ideal 660 kOhm resistor in the same deck, `gate` sat at 2.44 V at the first peak and the channel worked, so the dead state comes with the kit's model of the strip, whose body resistance is an expression of the voltages across it and to the substrate. A node above vdd is not a physical state, but the sign-off simulates with that model. The pull-up was not adopted, because a channel that can settle dead in its sign-off simulation must not ship. A form of the pull-up that simulates without this state must be found before the OTA is changed.
 
 ## 4 OTA input pair and bias
 
