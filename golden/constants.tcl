@@ -4,13 +4,14 @@
 
 package require Tcl 8.6
 
-if {[info commands ::golden::runner::run_all] eq ""} {
-    source [file join [file dirname [file normalize [info script]]] runner.tcl]
+foreach source {runner checks} {
+    if {[info commands ::golden::${source}::*] eq ""} {
+        source [file join [file dirname [file normalize [info script]]] $source.tcl]
+    }
 }
 
 namespace eval golden::constants {
     variable root   [file dirname [file dirname [file normalize [info script]]]]
-    variable number {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
 
     # Devices: polarity, lengths and width in um, fit window on |Vgs| in V.
     # Each window lies about 0.25 V to 0.75 V above the device's own
@@ -42,7 +43,6 @@ namespace eval golden::constants {
     }
 
     # Comparisons
-    variable band        {0.7 1.4}
     variable drive_band  {0.95 1.05}
     variable compared    {pfet_g5v0d10v5 0.5}
     variable beyond      0.2
@@ -56,11 +56,8 @@ proc golden::constants::refuse {deck message {code {GOLDEN CONSTANTS}}} {
     return -code error -errorcode $code "$message: deck $deck"
 }
 
-# scan rather than expr, because expr reads a leading zero as octal
 proc golden::constants::value {text what deck {code {GOLDEN CONSTANTS}}} {
-    variable number
-    if {![regexp $number $text] || [scan $text %g parsed] != 1
-            || !($parsed > -Inf && $parsed < Inf)} {
+    if {![golden::checks::number $text parsed]} {
         refuse $deck "$what '$text' is not a number" $code
     }
     return $parsed
@@ -195,35 +192,8 @@ proc golden::constants::crossing {gates currents target deck} {
 }
 
 # ------------------------------------------------------------------
-# Comparisons
+# Junction formula
 # ------------------------------------------------------------------
-
-proc golden::constants::check {name measured reference about deck args} {
-    variable band
-    set limits $band
-    foreach {option setting} $args {
-        switch -- $option {
-            -band   {set limits $setting}
-            default {refuse $deck "check $name: unknown option $option" {GOLDEN CHECK}}
-        }
-    }
-    if {[catch {llength $limits} count] || $count != 2} {
-        refuse $deck "check $name: band '$limits' is not two numbers" {GOLDEN CHECK}
-    }
-    lassign $limits low high
-    set low       [value $low "check $name: band" $deck {GOLDEN CHECK}]
-    set high      [value $high "check $name: band" $deck {GOLDEN CHECK}]
-    set measured  [value $measured "check $name: measured value" $deck {GOLDEN CHECK}]
-    set reference [value $reference "check $name: reference" $deck {GOLDEN CHECK}]
-    if {$reference == 0} {
-        refuse $deck "check $name: reference is zero" {GOLDEN CHECK}
-    }
-
-    set ratio [expr {$measured / $reference}]
-    set status [expr {$ratio >= $low && $ratio <= $high ? "pass" : "fail"}]
-    return [dict create measured [round $measured] reference [round $reference] \
-        ratio [format %.4g $ratio] status $status about $about deck $deck]
-}
 
 # BSIM4 junction capacitance of one drain at a reverse bias, in F. Sizes
 # are in m. With permod 1 the perimeter includes the gate edge, which has
@@ -606,13 +576,11 @@ proc golden::constants::reject {message} {
 }
 
 proc golden::constants::profile_value {profile key} {
-    variable number
     if {[catch {dict exists $profile $key} found] || !$found} {
         reject "profile has no $key"
     }
     set text [dict get $profile $key]
-    if {![regexp $number $text] || [scan $text %g parsed] != 1
-            || !($parsed > -Inf && $parsed < Inf)} {
+    if {![golden::checks::number $text parsed]} {
         reject "profile $key '$text' is not a number"
     }
     return $parsed
@@ -901,10 +869,10 @@ proc golden::constants::measure {profile folder args} {
     set predicted [expr {[dict get $line mu_cox]/2.0*$width/$compared_length
         *($outside - [dict get $line vt])**2}]
     set where "$compared_device $width/$compared_length"
-    dict set measured checks mu_cox [check mu_cox $predicted $simulated \
+    dict set measured checks mu_cox [golden::checks::compare mu_cox $predicted $simulated \
         "square-law Id from the fitted mu Cox and VT against simulated Id at |Vgs| $outside V, $where" \
         $deck]
-    dict set measured checks vt [check vt [dict get $line vt] \
+    dict set measured checks vt [golden::checks::compare vt [dict get $line vt] \
         [single $results $square_run vth_$compared_id] \
         "fitted VT against the model's own vth at |Vgs| $middle V and |Vds| $vdd V, $where" $deck]
 
@@ -916,13 +884,13 @@ proc golden::constants::measure {profile folder args} {
     set width_m [expr {$width*1e-6}]
     set length_m [expr {$compared_length*1e-6}]
     set oxide [expr {[dict get $card epsrox]*$eps0/[dict get $card toxe]}]
-    dict set measured checks cox [check cox $cox $oxide \
+    dict set measured checks cox [golden::checks::compare cox $cox $oxide \
         "Cox from the two-length gate capacitance against epsrox eps0 / toxe of the model card, $where" \
         $deck]
 
     set overlap [expr {([dict get $card cgdo] + [dict get $card cf])/($cox*$length_m)}]
     set eta [dict get $measured devices $compared_device $compared_length eta value]
-    dict set measured checks eta [check eta $eta $overlap \
+    dict set measured checks eta [golden::checks::compare eta $eta $overlap \
         "eta against (cgdo + cf) / (Cox L) of the model card, $where" $deck]
 
     set drain [lindex $drains 1]
@@ -931,7 +899,7 @@ proc golden::constants::measure {profile folder args} {
     set reverse [expr {$polarity*($drain - $source)}]
     set formula [junction $card $area $perimeter $width_m $reverse $deck]
     set xi [lindex [dict get $measured devices $compared_device $compared_length xi value] 1]
-    dict set measured checks xi [check xi $xi [expr {$formula/($cox*$width_m*$length_m)}] \
+    dict set measured checks xi [golden::checks::compare xi $xi [expr {$formula/($cox*$width_m*$length_m)}] \
         "xi at $drain V drain against the BSIM4 junction formula of the model card over Cox W L, $where" \
         $deck]
 
@@ -940,7 +908,7 @@ proc golden::constants::measure {profile folder args} {
         set run [dict get $check_runs $point]
         set current [single $results $run drive_$point]
         set found [dict get $measured drive $point]
-        dict set measured checks drive_$point [check drive_$point $current $target \
+        dict set measured checks drive_$point [golden::checks::compare drive_$point $current $target \
             "M1 current at the found gate [dict get $found vgate] V against Ch V'imax, band [join $drive_band " to "], [dict get $found corner] [dict get $found vdd] V [dict get $found temp] C" \
             [dict get $run template] -band $drive_band]
     }

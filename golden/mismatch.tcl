@@ -5,21 +5,19 @@
 package require Tcl 8.6
 package require math::statistics
 
-if {[info commands ::golden::runner::run_all] eq ""} {
-    source [file join [file dirname [file normalize [info script]]] runner.tcl]
+foreach source {runner checks} {
+    if {[info commands ::golden::${source}::*] eq ""} {
+        source [file join [file dirname [file normalize [info script]]] $source.tcl]
+    }
 }
 
 namespace eval golden::mismatch {
     variable root    [file dirname [file dirname [file normalize [info script]]]]
     variable samples 200
-    variable number  {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
 
     # Drain current per square (Id L/W). It sets Vgs 0.3 V to 0.7 V above
     # threshold on all three devices at tt and 27 C.
     variable density 10e-6
-
-    # Band of measured over predicted sigma, ends included
-    variable band {0.7 1.4}
 
     # A pair mean further than this many standard errors from zero means the
     # two sides of the deck differ.
@@ -45,12 +43,8 @@ proc golden::mismatch::refuse {deck message} {
     return -code error -errorcode {GOLDEN MISMATCH} "$message: deck $deck"
 }
 
-# Returns the value as a double, or raises. scan is used rather than expr,
-# because expr reads a leading zero as octal.
 proc golden::mismatch::value {text what deck {code {GOLDEN MISMATCH}}} {
-    variable number
-    if {![regexp $number $text] || [scan $text %g parsed] != 1
-            || !($parsed > -Inf && $parsed < Inf)} {
+    if {![golden::checks::number $text parsed]} {
         return -code error -errorcode $code "$what '$text' is not a number: deck $deck"
     }
     return $parsed
@@ -120,24 +114,6 @@ proc golden::mismatch::fit {areas sigmas deck} {
 
 proc golden::mismatch::predict {avt area} {
     expr {$avt/sqrt($area)}
-}
-
-# ----------------------------------------------------------------------------
-# Comparison
-# ----------------------------------------------------------------------------
-proc golden::mismatch::check {name measured reference about deck} {
-    variable band
-    set measured  [value $measured "check $name measured value" $deck {GOLDEN CHECK}]
-    set reference [value $reference "check $name reference" $deck {GOLDEN CHECK}]
-    if {$reference == 0} {
-        return -code error -errorcode {GOLDEN CHECK} "check $name has a zero reference: deck $deck"
-    }
-
-    set ratio [expr {$measured/$reference}]
-    lassign $band low high
-    set status [expr {$ratio >= $low && $ratio <= $high ? "pass" : "fail"}]
-    return [dict create measured $measured reference $reference ratio $ratio \
-        status $status about $about deck $deck]
 }
 
 # ----------------------------------------------------------------------------
@@ -253,7 +229,7 @@ proc golden::mismatch::measure {profile folder args} {
 
         lassign [dict get $comparisons $device] name width length area sigma seed
         set about "sigma of $samples pairs at W $width um L $length um (run $name, seed $seed) against the fitted Avt"
-        dict set checks avt_$device [check avt_$device $sigma [predict $avt $area] $about $file]
+        dict set checks avt_$device [golden::checks::compare avt_$device $sigma [predict $avt $area] $about $file]
     }
     return [dict create devices $devices checks $checks]
 }

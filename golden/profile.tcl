@@ -4,12 +4,15 @@
 
 package require Tcl 8.6
 
+if {[info commands ::golden::checks::*] eq ""} {
+    source [file join [file dirname [file normalize [info script]]] checks.tcl]
+}
+
 namespace eval golden::profile {
     variable keys {
         name slope_max hold_cap accuracy vdd cgp
         input_min input_max baseline peaking_time
     }
-    variable number {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
     variable word   {^[a-z][a-z0-9_]*$}
 }
 
@@ -20,11 +23,8 @@ proc golden::profile::refuse {message} {
 # ----------------------------------------------------------------------------
 # Single values
 # ----------------------------------------------------------------------------
-# Returns the reason a value is refused, or an empty string. The number is
-# converted with scan rather than expr, because expr reads a leading zero as
-# octal where SPICE reads it as decimal.
+# Returns the reason a value is refused, or an empty string.
 proc golden::profile::check {key text numberName} {
-    variable number
     variable word
     upvar 1 $numberName value
 
@@ -36,8 +36,7 @@ proc golden::profile::check {key text numberName} {
         return {}
     }
 
-    if {![regexp $number $text] || [scan $text %g parsed] != 1
-            || !($parsed > -Inf && $parsed < Inf)} {
+    if {![golden::checks::number $text parsed]} {
         return "value $text is not a plain number"
     }
     set value $parsed

@@ -4,6 +4,10 @@
 
 package require Tcl 8.6
 
+if {[info commands ::golden::checks::*] eq ""} {
+    source [file join [file dirname [file normalize [info script]]] checks.tcl]
+}
+
 namespace eval golden::runner {
     variable ngspice  ngspice
     variable progress stderr
@@ -55,13 +59,6 @@ proc golden::runner::cores {} {
 # Output parsing
 # ------------------------------------------------------------------
 
-proc golden::runner::number {text} {
-    if {![string is double -strict $text]} {return 0}
-    if {[string match -nocase *nan* $text] || [string match -nocase *inf* $text]} {return 0}
-    if {[regexp {^0[xX]} [string trimleft $text +-]]} {return 0}
-    return 1
-}
-
 # Returns a dict figure -> list of numbers, or raises naming the deck.
 proc golden::runner::parse {text deck expect} {
     variable failures
@@ -84,7 +81,7 @@ proc golden::runner::parse {text deck expect} {
             return -code error -errorcode {GOLDEN RUN} "unparsed line '$line': deck $deck"
         }
         foreach value $values {
-            if {![number $value]} {
+            if {![golden::checks::number $value parsed]} {
                 return -code error -errorcode {GOLDEN RUN} "unparsed line '$line': deck $deck"
             }
         }

@@ -1,5 +1,5 @@
 # ============================================================================
-# constants.test  square-law fit, drive crossing, checks, cards, output
+# constants.test  square-law fit, drive crossing, cards, output
 # ============================================================================
 
 package require tcltest 2.5
@@ -47,10 +47,6 @@ proc square_law {mu_cox vt width length {from 0} {to 3.3} {step 0.01}} {
         lappend currents [format %.6e $current]
     }
     return [list $gates $currents]
-}
-
-proc status {measured reference args} {
-    dict get [golden::constants::check test $measured $reference "test" band.spice {*}$args] status
 }
 
 # Collects what the runner prints on stderr, because tcltest counts any
@@ -243,71 +239,6 @@ test crossing-garbled {a current that is not a number is refused} -body {
 test crossing-unequal {lists of unequal length are refused} -body {
     refusal {golden::constants::crossing {0.0 0.5 1.0} {1e-9 9e-6} 7.5e-6 short.spice} short.spice
 } -result {{GOLDEN CONSTANTS} 1}
-
-# ----------------------------------------------------------------------------
-# Checks
-# ----------------------------------------------------------------------------
-test check-inside-low {ratio 0.71 passes} -body {
-    status 0.71 1.0
-} -result pass
-
-test check-inside-high {ratio 1.39 passes} -body {
-    status 1.39 1.0
-} -result pass
-
-test check-past-low {ratio 0.69 fails} -body {
-    status 0.69 1.0
-} -result fail
-
-test check-past-high {ratio 1.41 fails} -body {
-    status 1.41 1.0
-} -result fail
-
-test check-ends {both ends of the band pass} -body {
-    list [status 0.7 1.0] [status 1.4 1.0]
-} -result {pass pass}
-
-# The band is not symmetric, so swapping the two values can change the verdict.
-test check-swapped {unequal values in both orders} -body {
-    list [status 1.39 1.0] [status 1.0 1.39] \
-        [status 1.41 1.0] [status 1.0 1.41] \
-        [status 0.69 1.0] [status 1.0 0.69]
-} -result {pass pass fail pass fail fail}
-
-test check-factor-two {a factor of 2 either way fails} -body {
-    list [status 2.0 1.0] [status 1.0 2.0]
-} -result {fail fail}
-
-test check-sign {a negative ratio fails in both orders} -body {
-    list [status -1.0 1.0] [status 1.0 -1.0]
-} -result {fail fail}
-
-test check-record {the check dict holds both values, the ratio and the deck} -body {
-    set result [golden::constants::check cox 2.8e-3 2.9e-3 "Cox against toxe" cox.spice]
-    list [dict get $result measured] [dict get $result reference] [dict get $result ratio] \
-        [dict get $result status] [dict get $result about] [dict get $result deck]
-} -result {0.0028 0.0029 0.9655 pass {Cox against toxe} cox.spice}
-
-test check-band {a narrow band, just inside and just past each end} -body {
-    list [status 1.049 1.0 -band {0.95 1.05}] [status 1.051 1.0 -band {0.95 1.05}] \
-        [status 0.951 1.0 -band {0.95 1.05}] [status 0.949 1.0 -band {0.95 1.05}]
-} -result {pass fail pass fail}
-
-test check-zero-reference {a zero reference raises} -body {
-    list [refusal {golden::constants::check cox 1.0 0 about zero.spice} zero.spice] \
-        [refusal {golden::constants::check cox 1.0 0.0e0 about zero.spice} zero.spice]
-} -result {{{GOLDEN CHECK} 1} {{GOLDEN CHECK} 1}}
-
-test check-garbled-reference {a reference that is not a number raises} -body {
-    list [refusal {golden::constants::check cox 1.0 abc about garbled.spice} garbled.spice] \
-        [refusal {golden::constants::check cox 1.0 nan about garbled.spice} garbled.spice] \
-        [refusal {golden::constants::check cox 1.0 {} about garbled.spice} garbled.spice]
-} -result {{{GOLDEN CHECK} 1} {{GOLDEN CHECK} 1} {{GOLDEN CHECK} 1}}
-
-test check-garbled-measured {a measured value that is not a number raises} -body {
-    list [refusal {golden::constants::check cox abc 1.0 about garbled.spice} garbled.spice] \
-        [refusal {golden::constants::check cox inf 1.0 about garbled.spice} garbled.spice]
-} -result {{{GOLDEN CHECK} 1} {{GOLDEN CHECK} 1}}
 
 # ----------------------------------------------------------------------------
 # Junction formula

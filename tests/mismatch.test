@@ -1,5 +1,5 @@
 # ============================================================================
-# mismatch.test  Avt statistics, fit, check and pair decks
+# mismatch.test  Avt statistics, fit and pair decks
 # ============================================================================
 
 package require tcltest 2.5
@@ -136,51 +136,6 @@ test fit-zero-sigma {a zero sigma is refused} -body {
 test fit-zero-area {a zero area is refused} -body {
     refusal {golden::mismatch::fit {0 8e-12} {0.008 0.004} zero.spice} zero.spice
 } -result {{GOLDEN MISMATCH} 1}
-
-# ----------------------------------------------------------------------------
-# Check
-# ----------------------------------------------------------------------------
-proc status {measured reference} {
-    dict get [golden::mismatch::check avt_test $measured $reference "test case" test.spice] status
-}
-
-test check-inside {ratios 0.71 and 1.39 pass} -body {
-    list [status 0.71e-3 1e-3] [status 1.39e-3 1e-3]
-} -result {pass pass}
-
-test check-ends {ratios of exactly 0.7 and 1.4 pass} -body {
-    list [status 0.7 1.0] [status 1.4 1.0]
-} -result {pass pass}
-
-test check-outside {ratios 0.69 and 1.41 fail} -body {
-    list [status 0.69e-3 1e-3] [status 1.41e-3 1e-3]
-} -result {fail fail}
-
-test check-sign {a measured value of the wrong sign fails} -body {
-    status -1e-3 1e-3
-} -result fail
-
-test check-fields {the check dict carries every field} -body {
-    set result [golden::mismatch::check avt_test 0.9e-3 1e-3 "one line" test.spice]
-    list [lsort [dict keys $result]] [within [dict get $result ratio] 0.9 1e-12] \
-        [dict get $result about] [dict get $result deck]
-} -result {{about deck measured ratio reference status} 1 {one line} test.spice}
-
-test check-garbled-reference {a reference that is not a number raises} -body {
-    refusal {golden::mismatch::check avt_test 1e-3 1e-3x about check.spice} check.spice
-} -result {{GOLDEN CHECK} 1}
-
-test check-zero-reference {a zero reference raises} -body {
-    refusal {golden::mismatch::check avt_test 1e-3 0.0 about check.spice} check.spice
-} -result {{GOLDEN CHECK} 1}
-
-test check-missing-reference {an empty reference raises} -body {
-    refusal {golden::mismatch::check avt_test 1e-3 {} about check.spice} check.spice
-} -result {{GOLDEN CHECK} 1}
-
-test check-garbled-measured {a measured value that is not a number raises} -body {
-    refusal {golden::mismatch::check avt_test nan 1e-3 about check.spice} check.spice
-} -result {{GOLDEN CHECK} 1}
 
 # ----------------------------------------------------------------------------
 # Decks and options
