@@ -40,7 +40,7 @@ The build and the tests need the tools below, all found on the PATH, and the sky
 | `bin/golden constants PROFILE` | measures mu Cox, VT, Cox, eta, xi and Avt of the profile's devices and the M1 drive data, and writes `build/NAME/constants.tcl` with the deck of each value |
 | `bin/golden --help` | prints the usage |
 
-A profile that is missing a key, has an unknown key, a value that is not a number or a value out of range is refused with its file, line and key, and nothing is written. Each ngspice run has its own folder under `build/NAME/constants/` and one thread, and a failed run, a figure that did not print or an unparsed line stops the tool with the deck's name. Every kind of constant is compared at one point with a hand calculation or a second simulation, and a comparison outside a ratio of 0.7 to 1.4 stops the tool unless it stands in `golden/misses`.
+A profile that is missing a key, has an unknown key, a value that is not a number or a value out of range is refused with its file, line and key, and nothing is written. Each ngspice run has its own folder under `build/NAME/constants/` and one thread, and a failed run, a figure that did not print or an unparsed line stops the tool with the deck's name. Every kind of constant is compared at one point with a hand calculation or a second simulation, and a comparison outside its band (a ratio of 0.7 to 1.4, or 0.95 to 1.05 for the M1 drive current) stops the tool unless it stands in `golden/misses`.
 
 ## 5 Repository
 

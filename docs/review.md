@@ -11,7 +11,7 @@ Each finding of the plan's design review is listed below with the test or run of
 | DR-3 | input-pair area and the mismatch rows | the error_sigma rows (40 samples at tt in sign-off). `bin/golden constants` measures Avt of the native pair device from 200-sample Monte Carlo runs at two areas and compares it with a third area. The sizing tool's sigma floor is not built yet |
 | DR-4 | invariants that can pass on a clean design | not covered yet: the invariants are not built (pending row golden:invariants) |
 | DR-5 | electron mobility reaching a compared figure | not covered yet: the M1-drive invariant and its fault are not built (pending rows golden:invariants and the electron_mobility fault) |
-| DR-6 | sign-off run once in CI | `.ci/run` calls `make test` once, and `make test` calls `signoff run` once. The default `make` target builds only the sizes, schematic, netlist, layout and LEF |
+| DR-6 | sign-off run once in CI | `.ci/run` calls `make test` once, and `make test` calls `signoff run` once. The default `make` target builds only the process constants, sizes, schematic, netlist, layout and LEF |
 | DR-7 | Rh beside the sensed node | the schematic generator's device list (the OTA senses `sense`, the drain of M1, and Rh joins `sense` to `hold`), checked by LVS in sign-off. The two forms of the Rh term are given in the sizing note by hand |
 | DR-8 | lambda_halved may not break overshoot | the lambda_halved fault runs in sign-off and is not caught. In the CI run of 2026-12-22 the extracted overshoot was 3.01 mV at worst (ff -40 C) without the fault and 2.97 mV at worst (ff 85 C) with it, against a 10 mV limit; on the schematic it moved by under 0.2 mV at tt 27 C, ss -40 C and ff 85 C. The fault stays in the pending list with these figures |
 | DR-9 | overshoot shares the positive error | the overshoot row in sign-off at nine corner points. The budget's 10 mV allotment is not built yet (pending row golden:budget) |
