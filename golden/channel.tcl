@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------
 
 # Terminals are drain gate source body for transistors, the two ends
-# and the body for Rh, top and bottom plate for Ch.
+# and the body for resistors, top and bottom plate for Ch.
 
 set channel_ports {vdd vss in out rst ibias}
 
@@ -28,7 +28,7 @@ set channel_devices {
     ML2   nfet_g5v0d10v5     {s2    f1    vss  vss}
     MS    nfet_g5v0d10v5     {gate  ncas  x    vss}
     MG    pfet_g5v0d10v5     {gate  gate  vdd  vdd}
-    MBL   pfet_g5v0d10v5     {gate  pb    vdd  vdd}
+    RP    res_high_po_0p35   {vdd   gate  vss}
     M1    pfet_g5v0d10v5     {sense gate  vdd  vdd}
     RH    res_high_po_0p35   {sense hold  vss}
     CH    cap_mim_m3_1       {hold  vss}

@@ -32,8 +32,8 @@ set bar_width       100
 
 # Preferred order of the rows, matched pairs side by side. Devices not
 # named here follow in the order of the device list.
-set pmos_order {MPB3 MPB MPB4 MP1 MP2 MC1 MC2 MBL MG M1}
-set nmos_order {MNB MNB2 MNB3 MNB4 MFB MT MI1 MI2 ML1 ML2 MN3 MN4 MS MR RH MF}
+set pmos_order {MPB3 MPB MPB4 MP1 MP2 MC1 MC2 MG M1}
+set nmos_order {MNB MNB2 MNB3 MNB4 MFB MT MI1 MI2 ML1 ML2 MN3 MN4 MS RP MR RH MF}
 
 # ------------------------------------------------------------------
 # Drawing helpers
@@ -172,14 +172,39 @@ proc terminals {kind layers nets side} {
     set right [lindex $outer 2]
 
     if {$kind eq "resistor"} {
-        set ends [lsort -integer -index 1 [rects_of $layers xpolycontact]]
-        if {$side eq "up"} {set ends [lreverse $ends]}
-        lassign [centre [lindex $ends 0]] x y
+        # Ends of each strip, near the tracks first
+        set strips [dict create]
+        foreach contact [rects_of $layers xpolycontact] {
+            dict lappend strips [lindex [centre $contact] 0] [centre $contact]
+        }
+        set ends {}
+        foreach x [lsort -integer [dict keys $strips]] {
+            set pair [lsort -integer -index 1 [dict get $strips $x]]
+            if {$side eq "up"} {set pair [lreverse $pair]}
+            lappend ends $pair
+        }
+
+        # Strips in series, joined in first metal at alternate ends
+        set count [llength $ends]
+        for {set index 0} {$index < $count - 1} {incr index} {
+            set end [expr {$index % 2 ? 0 : 1}]
+            lassign [lindex $ends $index $end] x1 y
+            lassign [lindex $ends [expr {$index + 1}] $end] x2
+            lappend wires [list m1 [expr {$x1 - 25}] [expr {$y - 30}] \
+                [expr {$x2 + 25}] [expr {$y + 30}]]
+        }
+
+        lassign [lindex $ends 0 0] x y
         lappend pins [list [lindex $nets 0] $x $y {}]
-        lassign [centre [lindex $ends 1]] x y
-        set jog [expr {$right + $jog_offset}]
-        lappend pins [list [lindex $nets 1] $x $y $jog]
-        set right [expr {$jog + 38}]
+        if {$count % 2} {
+            lassign [lindex $ends end 1] x y
+            set jog [expr {$right + $jog_offset}]
+            lappend pins [list [lindex $nets 1] $x $y $jog]
+            set right [expr {$jog + 38}]
+        } else {
+            lassign [lindex $ends end 0] x y
+            lappend pins [list [lindex $nets 1] $x $y {}]
+        }
     } else {
         lassign $nets drain gate source
         set strips [lsort -integer -index 0 [rects_of $layers *diffc]]
@@ -259,7 +284,9 @@ proc place_row {names side edge_y} {
         set near_via [expr {$side eq "up" ? "viagt" : "viagb"}]
         if {$kind eq "resistor"} {
             if {$m != 1} {error "$name: only one resistor unit is drawn"}
-            set parameters [list w $w l $l guard 1 hv_guard 1 $near_via 100]
+            set series 1
+            if {[dict exists $size series]} {set series [dict get $size series]}
+            set parameters [list w $w l $l nx $series guard 1 hv_guard 1 $near_via 100]
         } else {
             # Units are drawn as fingers of one device, which LVS merges.
             set parameters [list w $w l $l nf $m m 1 guard 1 $near_via 100 \

@@ -95,14 +95,39 @@ foreach {name model nets} $channel_devices {
         exit 1
     }
     set kind [symbol_kind $model]
-    set x [expr {($index % 6) * 240}]
-    set y [expr {($index / 6) * 200}]
-    lappend lines "C {sky130_fd_pr/$model.sym} $x $y 0 0 {$attributes}"
-    foreach {pin offset} $pins($kind) net $nets {
-        lassign $offset dx dy
-        lappend lines "C {lab_pin.sym} [expr {$x + $dx}] [expr {$y + $dy}] 0 0 {name=p[incr label] lab=$net}"
+
+    # strips in series, joined by nets named after the device
+    set size [dict get $sizes $name]
+    set series 1
+    if {[dict exists $size series]} {set series [dict get $size series]}
+    if {![string is integer -strict $series] || $series < 1 || ($series > 1 && $kind ne "resistor")} {
+        puts stderr "make_channel: series count of $name must be a whole number, and above 1 only on a resistor"
+        exit 1
     }
-    incr index
+    set units {}
+    if {$series == 1} {
+        lappend units $name $attributes $nets
+    } else {
+        lassign $nets first last body
+        set joint [string tolower $name]
+        for {set strip 1} {$strip <= $series} {incr strip} {
+            set from [expr {$strip == 1 ? $first : "${joint}_[expr {$strip - 1}]"}]
+            set to [expr {$strip == $series ? $last : "${joint}_$strip"}]
+            regsub {^name=\S+} $attributes "name=$name$strip" unit
+            lappend units $name$strip $unit [list $from $to $body]
+        }
+    }
+
+    foreach {unit unit_attributes unit_nets} $units {
+        set x [expr {($index % 6) * 240}]
+        set y [expr {($index / 6) * 200}]
+        lappend lines "C {sky130_fd_pr/$model.sym} $x $y 0 0 {$unit_attributes}"
+        foreach {pin offset} $pins($kind) net $unit_nets {
+            lassign $offset dx dy
+            lappend lines "C {lab_pin.sym} [expr {$x + $dx}] [expr {$y + $dy}] 0 0 {name=p[incr label] lab=$net}"
+        }
+        incr index
+    }
 }
 
 set channel [open $out_file w]

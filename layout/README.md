@@ -1,6 +1,6 @@
 # Spectroscopy channel layout
 
-The layout of the spectroscopy channel is drawn by `layout/channel.tcl`, a Magic script that places every device with the kit's device generators (`magic::gencell sky130::sky130_fd_pr__...`) and wires them on a fixed track scheme. The wiring is read from `golden/channel.tcl` and the sizes from `build/spectroscopy/sizes.tcl`, so a new sizes file gives a new layout without any change to the script. With the hand sizes the block is about 152 um by 44 um (6600 um2).
+The layout of the spectroscopy channel is drawn by `layout/channel.tcl`, a Magic script that places every device with the kit's device generators (`magic::gencell sky130::sky130_fd_pr__...`) and wires them on a fixed track scheme. The wiring is read from `golden/channel.tcl` and the sizes from `build/spectroscopy/sizes.tcl`, so a new sizes file gives a new layout without any change to the script. With the sizes of `profiles/spectroscopy.sizes.tcl` the block measures 9628 um2 (sign-off run of 2026-12-23).
 
 ## 1 Build
 
@@ -21,20 +21,20 @@ The layout is checked with `signoff run signoff/spectroscopy.toml --only drc,lvs
 
 ## 2 Floorplan
 
-All PMOS devices sit in an upper row on one n-well tied to `vdd`. The NMOS devices, the native devices and the resistor `RH` sit in a lower row on the substrate, which is `vss`. The routing channel lies between the two rows, and the hold capacitor `CH` stands to the right of the channel. Matched devices are placed side by side in the order below.
+All PMOS devices sit in an upper row on one n-well tied to `vdd`. The NMOS devices, the native devices and the resistors `RP` and `RH` sit in a lower row on the substrate, which is `vss`. The routing channel lies between the two rows, and the hold capacitor `CH` stands to the right of the channel. Matched devices are placed side by side in the order below.
 
 | Row | Order, left to right |
 |---|---|
-| upper | MPB3 MPB MPB4 MP1 MP2 MC1 MC2 MBL MG M1 |
-| lower | MNB MNB2 MNB3 MNB4 MFB MT MI1 MI2 ML1 ML2 MN3 MN4 MS MR RH MF |
+| upper | MPB3 MPB MPB4 MP1 MP2 MC1 MC2 MG M1 |
+| lower | MNB MNB2 MNB3 MNB4 MFB MT MI1 MI2 ML1 ML2 MN3 MN4 MS RP MR RH MF |
 
-A device missing from these lists is appended to its row. Every device has its own guard ring (a p+ ring for NMOS and the resistor, an n+ ring for PMOS), which is its body tie. The `m` units of a transistor are drawn as fingers of one device, and LVS merges them into the schematic's total width.
+A device missing from these lists is appended to its row. Every device has its own guard ring (a p+ ring for NMOS and the resistors, an n+ ring for PMOS), which is its body tie. The `m` units of a transistor are drawn as fingers of one device, and LVS merges them into the schematic's total width. The `series` strips of a resistor are drawn as one kit device with that many parallel strips in one ring, and metal1 bars join neighbouring strips at alternate ends. With an even count, as for the pull-up `RP` (18 strips of 0.35 um by 20 um), both ends of the chain face the routing channel. LVS merges the series strips on both sides.
 
 `CH` is one kit array of `m` units, 2 by 2 for the hand sizes. The spacing between the MiM plates of neighbouring units is the single value `mim_spacing` (1.6 um) in the script. The MiM spacing rule (capm.2a) asks for 0.84 um.
 
 ## 3 Routing
 
-Every device terminal is brought to a metal2 strap that runs straight into the channel, where it lands by a via on the metal3 track of its net. The terminals are the drain and source strips, a metal1 bar that joins the gate contacts on the channel side, and a corner of the guard ring for the body. The far end of `RH` is first led out of its ring in metal1.
+Every device terminal is brought to a metal2 strap that runs straight into the channel, where it lands by a via on the metal3 track of its net. The terminals are the drain and source strips, a metal1 bar that joins the gate contacts on the channel side, and a corner of the guard ring for the body. The far end of a resistor chain with an odd strip count, such as `RH`, is first led out of its ring in metal1.
 
 The channel holds one horizontal metal3 track per net for the upper row and, below them, one per net for the lower row. The bottom plate net (`vss`) takes the lowest track. A net used by both rows has one track in each half, and the two are joined by a metal2 connector at the right end of the channel. The `vss` track runs on into the metal3 bottom plates of `CH`. The top plates are joined in metal4 above the array and come down in metal4 to the `hold` track.
 
