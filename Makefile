@@ -12,7 +12,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 # xschem needs a .xschem folder in HOME, which is empty in CI
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all constants schematic layout test own-tests signoff clean
+.PHONY: all constants gain schematic layout test own-tests signoff clean
 .DELETE_ON_ERROR:
 
 all: $(BUILD)/constants.tcl $(BUILD)/$(NAME).spice $(BUILD)/$(NAME).gds $(BUILD)/$(NAME).lef
@@ -46,6 +46,16 @@ $(BUILD)/$(NAME).spice: $(BUILD)/$(NAME).sch
 schematic: $(BUILD)/$(NAME).spice
 
 # ------------------------------------------------------------------
+# OTA gain, mirror gate capacitance and sink current
+# ------------------------------------------------------------------
+
+$(BUILD)/gain.tcl: $(BUILD)/constants.tcl $(BUILD)/sizes.tcl $(BUILD)/$(NAME).spice bin/golden \
+        $(wildcard golden/*.tcl golden/decks/*.spice golden/misses)
+	tclsh bin/golden gain profiles/$(NAME).profile
+
+gain: $(BUILD)/gain.tcl
+
+# ------------------------------------------------------------------
 # Layout
 # ------------------------------------------------------------------
 
@@ -69,6 +79,7 @@ signoff: all
 
 test: all
 	$(MAKE) own-tests
+	$(MAKE) gain
 	signoff run signoff/$(NAME).toml
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending

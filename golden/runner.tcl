@@ -136,7 +136,9 @@ proc golden::runner::start {index} {
     set folder [file normalize [dict get $run folder]]
     set deck [file join $folder deck.spice]
 
-    set command [list env HOME=$folder sh -c {cd "$1" && exec "$2" -b deck.spice} sh $folder $ngspice]
+    # ngspice's notes on stderr can land inside a printed line unless
+    # stdout is flushed at every line.
+    set command [list env HOME=$folder sh -c {cd "$1" && exec stdbuf -oL "$2" -b deck.spice} sh $folder $ngspice]
     if {[catch {open |[concat $command [list 2>@1]] r} channel]} {
         finish $index "ngspice run failed: deck $deck: $channel"
         return

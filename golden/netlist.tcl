@@ -1,0 +1,129 @@
+# ------------------------------------------------------------------
+# netlist.tcl -- channel netlist edits for the tool's own decks
+# ------------------------------------------------------------------
+
+package require Tcl 8.6
+
+if {[info commands ::golden::checks::*] eq ""} {
+    source [file join [file dirname [file normalize [info script]]] checks.tcl]
+}
+
+namespace eval golden::netlist {
+    # Poly perimeter capacitance of Magic's sky130A extraction rules
+    # (defaultperimeter *poly), in F/m. The kit's res_high_po model carries
+    # the area term only, and Magic does not extract a resistor body, so
+    # neither sees this edge term.
+    variable perimeter 55.27e-12
+
+    # The model's area capacitance covers the strip and its two heads as
+    # poly of length l + 2.08 um, and the edge is taken over the same length.
+    variable heads 2.08e-6
+
+    variable resistors {^sky130_fd_pr__res_x?high_po}
+}
+
+proc golden::netlist::refuse {message} {
+    return -code error -errorcode {GOLDEN NETLIST} $message
+}
+
+# ------------------------------------------------------------------
+# Lines
+# ------------------------------------------------------------------
+
+# Joins continuation lines, so that every element is one line.
+proc golden::netlist::lines {text} {
+    set joined {}
+    foreach line [split $text \n] {
+        if {[string index $line 0] eq "+" && [llength $joined] > 0} {
+            lset joined end "[lindex $joined end] [string range $line 1 end]"
+        } else {
+            lappend joined $line
+        }
+    }
+    return $joined
+}
+
+# Value of a name=value word of an element line, case-insensitive.
+proc golden::netlist::parameter {words name} {
+    foreach word $words {
+        if {[regexp -nocase "^${name}=(.*)\$" $word -> value]} {
+            return $value
+        }
+    }
+    return ""
+}
+
+# ------------------------------------------------------------------
+# Edits
+# ------------------------------------------------------------------
+
+# The netlist without one instance of the top cell.
+proc golden::netlist::without {text instance} {
+    set kept {}
+    set found 0
+    foreach line [lines $text] {
+        if {[string equal -nocase [lindex [split [string trim $line]] 0] $instance]} {
+            incr found
+            continue
+        }
+        lappend kept $line
+    }
+    if {$found != 1} {
+        refuse "instance $instance found $found times in the netlist, once expected"
+    }
+    return [join $kept \n]
+}
+
+# Two capacitors to the body for every poly resistor strip, half of the
+# strip's edge capacitance at each end.
+proc golden::netlist::edges {text} {
+    variable perimeter
+    variable heads
+    variable resistors
+
+    set capacitors {}
+    set index 0
+    foreach line [lines $text] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string toupper [string index [lindex $words 0] 0]] ne "X"} continue
+        set model [lindex $words 4]
+        if {![regexp -nocase $resistors $model]} continue
+
+        set name [lindex $words 0]
+        set length [parameter $words l]
+        if {![golden::checks::number $length length]} {
+            refuse "resistor $name has no plain length l (found '$length')"
+        }
+        if {$length <= 0} {
+            refuse "resistor $name has length $length"
+        }
+        lassign [lrange $words 1 3] first second body
+        set capacitance [expr {$perimeter * 2 * ($length * 1e-6 + $heads) / 2}]
+        set value [format %.5g $capacitance]
+        lappend capacitors "cedge[incr index] $first $body $value" "cedge[incr index] $second $body $value"
+    }
+    return $capacitors
+}
+
+# Inserts lines before the .ends of the named subcircuit.
+proc golden::netlist::insert {text cell added} {
+    set result {}
+    set inside 0
+    set done 0
+    foreach line [lines $text] {
+        set words [regexp -all -inline {\S+} $line]
+        set keyword [string tolower [lindex $words 0]]
+        if {$keyword eq ".subckt" && [string equal -nocase [lindex $words 1] $cell]} {
+            set inside 1
+        } elseif {$keyword eq ".ends" && $inside} {
+            lappend result {*}$added
+            set inside 0
+            incr done
+        }
+        lappend result $line
+    }
+    if {$done != 1} {
+        refuse "subcircuit $cell found $done times in the netlist, once expected"
+    }
+    return [join $result \n]
+}

@@ -1,6 +1,6 @@
 # Golden
 
-Golden sizes CMOS peak-detect-and-hold (PDH) channels on the SKY130 5 V devices, running from a 3.3 V supply, and ships them as hard blocks. The first block is the spectroscopy channel: a classical PDH with the Kruiskamp-Leenaerts current-mirror compensation and a lead-lag resistor, a native NMOS folded-cascode OTA, a 2 pF MIM hold capacitor, a reset switch and a source-follower readout. It is drawn in xschem, laid out by a Magic Tcl generator, and simulated after extraction over corners and mismatch.
+Golden sizes CMOS peak-detect-and-hold (PDH) channels on the SKY130 5 V devices, running from a 3.3 V supply, and ships them as hard blocks. The first block is the spectroscopy channel: a classical PDH with the Kruiskamp-Leenaerts current-mirror compensation and a lead-lag resistor, a native NMOS folded-cascode OTA whose gain to the mirror gate is set by a poly pull-up, a 2 pF MIM hold capacitor, a reset switch and a source-follower readout. It is drawn in xschem, laid out by a Magic Tcl generator, and simulated after extraction over corners and mismatch.
 
 ## 1 Commands
 
@@ -9,7 +9,7 @@ The two commands below are run from the repository root.
 | Command | What it does |
 |---|---|
 | `make` | measures the process constants, then builds the channel's sizes, xschem schematic and netlist, layout (GDS) and LEF under `build/spectroscopy/` |
-| `make test` | builds, runs the project's own tests, runs `signoff run signoff/spectroscopy.toml` once and prints `signoff/pending` |
+| `make test` | builds, runs the project's own tests and `bin/golden gain`, runs `signoff run signoff/spectroscopy.toml` once and prints `signoff/pending` |
 
 ## 2 Sign-off
 
@@ -33,14 +33,15 @@ The build and the tests need the tools below, all found on the PATH, and the sky
 
 ## 4 Sizing tool
 
-`bin/golden` is the sizing tool, a tclsh script. In this release it reads a channel profile (`profiles/spectroscopy.profile`) and measures the process constants of the channel's devices in ngspice.
+`bin/golden` is the sizing tool, a tclsh script. In this release it reads a channel profile (`profiles/spectroscopy.profile`), measures the process constants of the channel's devices in ngspice, and measures the OTA's gain, the capacitance at the mirror gate and the OTA's sink current on the channel's netlist.
 
 | Command | What it does |
 |---|---|
 | `bin/golden constants PROFILE` | measures mu Cox, VT, Cox, eta, xi and Avt of the profile's devices and the M1 drive data, and writes `build/NAME/constants.tcl` with the deck of each value |
+| `bin/golden gain PROFILE` | measures A0,max (the 10 Hz gain from the input to `gate` with Mg removed, at a gate held 1 V below vdd), Cg at `gate` with and without the poly edge capacitance, and the OTA's sink current at the full-slope gate voltage, at the nine corner points, and writes `build/NAME/gain.tcl` (`make gain`) |
 | `bin/golden --help` | prints the usage |
 
-A profile that is missing a key, has an unknown key, a value that is not a number or a value out of range is refused with its file, line and key, and nothing is written. Each ngspice run has its own folder under `build/NAME/constants/` and one thread, and a failed run, a figure that did not print or an unparsed line stops the tool with the deck's name. Every kind of constant is compared at one point with a hand calculation or a second simulation, and a comparison outside its band (a ratio of 0.7 to 1.4, or 0.95 to 1.05 for the M1 drive current) stops the tool unless it stands in `golden/misses`.
+A profile that is missing a key, has an unknown key, a value that is not a number or a value out of range is refused with its file, line and key, and nothing is written. Each ngspice run has its own folder under `build/NAME/constants/` and one thread, and a failed run, a figure that did not print or an unparsed line stops the tool with the deck's name. Every kind of constant is compared at one point with a hand calculation or a second simulation, and a comparison outside its band (a ratio of 0.7 to 1.4, or 0.95 to 1.05 for the M1 drive current) stops the tool unless it stands in `golden/misses`. The gain command compares its AC gain with a DC secant between two held gate voltages (0.95 to 1.05), its Cg with the one given by the gain's pole and the resistance at `gate`, and its sink current with the tail current that the mirror ratio gives (0.7 to 1.4 each).
 
 ## 5 Repository
 
@@ -56,4 +57,4 @@ The table below gives the folders.
 | benches/ | sign-off benches |
 | signoff/ | configuration, locked limits copy, pending list |
 | tests/ | tcltest suites, `cases/` written here, `fixtures/` taken from elsewhere, `faults/` patches |
-| docs/ | sizing note and review table |
+| docs/ | sizing note, its study scripts (`docs/sizing/`, run outside CI) and review table |
