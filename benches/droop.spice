@@ -40,8 +40,10 @@ Ibias    vdd    ibias  10u
 
 Bin      in     vss    V = {base + (peak1-base)*shape(time-first) + (peak2-base)*shape(time-first-slot)}
 
-Vrst     rst    vss    pwl(0 0
-+   {start_reset}          0  {start_reset+edge}          {vdd}  {start_reset+width}          {vdd}  {start_reset+width+edge}          0
+* Reset is held from the start, so the operating point begins with an empty
+* hold capacitor. With reset low, only pA leakage would define the hold node.
+Vrst     rst    vss    pwl(0 {vdd}
++   {start_reset+width}    {vdd}  {start_reset+width+edge}    0
 +   {first+late}           0  {first+late+edge}           {vdd}  {first+late+width}           {vdd}  {first+late+width+edge}           0)
 
 * ----------------------------------------------------------------------------

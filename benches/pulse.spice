@@ -43,8 +43,10 @@ Bin      in     vss    V = {base + (peak1-base)*shape(time-first)
 +                           + (peak4-base)*shape(time-first-3*slot)
 +                           + (peak5-base)*shape(time-first-4*slot)}
 
-Vrst     rst    vss    pwl(0 0
-+   {start_reset}          0  {start_reset+edge}          {vdd}  {start_reset+width}          {vdd}  {start_reset+width+edge}          0
+* Reset is held from the start, so the operating point begins with an empty
+* hold capacitor. With reset low, only pA leakage would define the hold node.
+Vrst     rst    vss    pwl(0 {vdd}
++   {start_reset+width}    {vdd}  {start_reset+width+edge}    0
 +   {first+late}           0  {first+late+edge}           {vdd}  {first+late+width}           {vdd}  {first+late+width+edge}           0
 +   {first+slot+late}      0  {first+slot+late+edge}      {vdd}  {first+slot+late+width}      {vdd}  {first+slot+late+width+edge}      0
 +   {first+2*slot+late}    0  {first+2*slot+late+edge}    {vdd}  {first+2*slot+late+width}    {vdd}  {first+2*slot+late+width+edge}    0

@@ -2,7 +2,7 @@
 
 ## 1. Overview
 
-Two ngspice decks measure the `spectroscopy` peak-detect-and-hold channel. The pulse bench (`pulse.spice`) drives one train of five shaped pulses and reports the held error, overshoot, linearity, supply current and readout gain. The droop bench (`droop.spice`) holds two levels for 100 us each and reports the droop rate. Both decks instantiate the channel as `xdut vdd vss in out rst ibias spectroscopy`, take the supply from the parameter `vdd` (3.3 V by default, replaced by the sign-off corner) and print every figure as `name = number`. The hold node is probed as `v(xdut.hold)`.
+Two ngspice decks measure the `spectroscopy` peak-detect-and-hold channel. The pulse bench (`pulse.spice`) drives one train of five shaped pulses and reports the held error, overshoot, linearity, supply current and readout gain. The droop bench (`droop.spice`) holds two levels for 100 us each and reports the droop rate. A third bench (`edge.tcl`) runs the pulse bench again with the edge capacitance of the poly resistors added (Section 5). Both decks instantiate the channel as `xdut vdd vss in out rst ibias spectroscopy`, take the supply from the parameter `vdd` (3.3 V by default, replaced by the sign-off corner) and print every figure as `name = number`. The hold node is probed as `v(xdut.hold)`.
 
 ## 2. Common conditions
 
@@ -15,7 +15,7 @@ The following conditions apply to both decks.
 | Load on `out` | 1 pF to `vss` |
 | Input baseline | 0.3 V |
 | Pulse shape | CR-RC2, 1 us peaking time, tau = 0.5 us |
-| Reset | active high at `vdd`, 200 ns wide, 5 ns edges |
+| Reset | active high at `vdd`, 200 ns wide, 5 ns edges, and held from the start to 0.3 us |
 | Read instant | 5 peaking times (5 us) after each input peak, before reset |
 | Simulator | one thread, no temperature in the deck |
 
@@ -29,7 +29,7 @@ so it reaches `Vpeak` at `t' = 1 us` and has decayed to about 1e-3 of its height
 
 ### 3.1 Stimulus
 
-A 200 ns reset is asserted at 0.1 us. The five pulses then follow in falling order, 15 us apart, so that an incomplete reset shows as an error on the next, smaller pulse. Every pulse is followed by a 200 ns reset 1 us after its read instant. The schedule is given in the table below.
+Reset is asserted from the start to 0.3 us, so the operating point begins with an empty hold capacitor instead of a floating hold node that only leakage defines. The five pulses then follow in falling order, 15 us apart, so that an incomplete reset shows as an error on the next, smaller pulse. Every pulse is followed by a 200 ns reset 1 us after its read instant. The schedule is given in the table below.
 
 | Pulse | Vpeak (V) | Start (us) | Peak (us) | Read (us) | Reset (us) |
 | --- | --- | --- | --- | --- | --- |
@@ -60,7 +60,7 @@ The quiescent current is averaged from 1.0 us to 1.9 us, with the input at basel
 
 ### 4.1 Stimulus
 
-A 2.5 V pulse starts at 2 us and a 0.5 V pulse at 114 us, with a 200 ns reset at 0.1 us and another at 109 us. Each level is then held for a 100 us window that opens at the read instant, as listed below.
+A 2.5 V pulse starts at 2 us and a 0.5 V pulse at 114 us, with reset asserted from the start to 0.3 us and for 200 ns at 109 us. Each level is then held for a 100 us window that opens at the read instant, as listed below.
 
 | Level (V) | Peak (us) | Window (us) |
 | --- | --- | --- |
@@ -79,6 +79,10 @@ The hold node is resampled on a 1 us grid, and every difference across 10 us ins
 | `droop_0v5` | V/s | largest abs(dVhold/dt) in the 0.5 V window |
 | `droop` | V/s | larger of the two |
 
-## 5. Tests
+## 5. Edge capacitance bench
 
-The bench tests run each deck against a behavioural stand-in channel built from B-sources and a 1 pF hold capacitor, with a known injected error, overshoot, droop, supply current and follower gain. Every printed figure must fall within 1 % of the value calculated by hand for that stand-in, or within a small absolute tolerance where the expected value is zero. They are run with `tclsh tests/all.tcl` and work in `build/benchtest`.
+The kit's res_high_po model carries the area capacitance of a strip and not its edge, and Magic extracts no resistor body, so neither the schematic nor the extracted netlist sees the edge term. On the pull-up `RP` it loads the mirror gate. `edge.tcl` is a sign-off command bench. At each corner it copies the netlist under test, adds two capacitors from the ends of every res_high_po and res_xhigh_po strip to its body terminal, and runs `pulse.spice` on that copy with the sign-off's own model header. The capacitance per end is 55.27 aF/um times (l + 2.08 um), which is Magic's poly perimeter figure on both edges of the strip and its heads, halved. A strip of 20 um then carries 1.22 fF at each end. The bench prints the pulse figures `error_max`, `error_0v5`, `error_1v5`, `error_2v5`, `overshoot`, `inl` and `idd`, and the project rows `peak_error_edge` and `overshoot_edge` hold the first two to the limits of `peak_error` and `overshoot`. A failed simulation, an unprinted figure or a netlist without a poly strip makes it exit 1. The capacitors live only in the bench's copy, never in the block.
+
+## 6. Tests
+
+The bench tests run each deck against a behavioural stand-in channel built from B-sources and a 1 pF hold capacitor, with a known injected error, overshoot, droop, supply current and follower gain. Every printed figure must fall within 1 % of the value calculated by hand for that stand-in, or within a small absolute tolerance where the expected value is zero. The edge bench runs on the same stand-in with one 20 um strip added, where its figures must equal the stand-in's and the deck must hold the two hand-calculated 1.2204 fF capacitors. They are run with `tclsh tests/all.tcl` and work in `build/benchtest` and `build/edgetest`.
