@@ -54,7 +54,7 @@ namespace eval golden::gain {
     # Input overdrive that puts the whole tail on one side of the pair
     variable overdrive 0.5
 
-    # Bias reference and tail units, as in the benches and the sizes
+    # Bias reference, as in the benches
     variable ibias 10e-6
 }
 
@@ -99,13 +99,14 @@ proc golden::gain::supply {point profile} {
     return $vdd
 }
 
-# Steps of the gain deck at each input level. The secant runs at the
-# first level only when asked.
+# Steps of the gain deck at each input level, and the secant at the
+# middle level when asked.
 proc golden::gain::gain_steps {levels gate secant} {
     variable low
     variable high
     variable top
     variable secant_step
+
     set steps {}
     set index 0
     foreach level $levels {

@@ -84,4 +84,34 @@ test golden-no-kit {a kit that is not there stops the tool and writes nothing} -
     array set ::env $saved
 } -result {1 1 {}}
 
+# ----------------------------------------------------------------------------
+# gain
+# ----------------------------------------------------------------------------
+test golden-gain-no-profile {gain without a profile fails} -body {
+    golden gain
+} -result {1 {golden: gain: give exactly one profile}}
+
+test golden-gain-no-build {gain before make names the missing constants and writes nothing} -setup {
+    fresh
+} -body {
+    set result [golden gain -build $work [file join $root profiles spectroscopy.profile]]
+    list [lindex $result 0] [string match "*constants.tcl; run make first" [lindex $result 1]] \
+        [glob -nocomplain -directory $work *]
+} -result {1 1 {}}
+
+test golden-gain-garbled-sizes {gain refuses a sizes file that does not read} -setup {
+    fresh
+    file mkdir [file join $work spectroscopy]
+    set channel [open [file join $work spectroscopy constants.tcl] w]
+    puts $channel {set constants {drive {}}}
+    close $channel
+    set channel [open [file join $work spectroscopy sizes.tcl] w]
+    puts $channel "set sizes \{MT \{w 4 l 2"
+    close $channel
+} -body {
+    set result [golden gain -build $work [file join $root profiles spectroscopy.profile]]
+    list [lindex $result 0] [string match "*cannot read*sizes.tcl*" [lindex $result 1]] \
+        [file exists [file join $work spectroscopy gain.tcl]]
+} -result {1 1 0}
+
 cleanupTests
