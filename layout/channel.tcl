@@ -286,6 +286,9 @@ proc place_row {names side edge_y} {
             if {$m != 1} {error "$name: only one resistor unit is drawn"}
             set series 1
             if {[dict exists $size series]} {set series [dict get $size series]}
+            if {![string is integer -strict $series] || $series < 1} {
+                error "$name: series count '$series' is not a whole number of strips"
+            }
             set parameters [list w $w l $l nx $series guard 1 hv_guard 1 $near_via 100]
         } else {
             # Units are drawn as fingers of one device, which LVS merges.

@@ -63,7 +63,7 @@ The kit's res_high_po model carries only the area capacitance of a strip, split 
 | ff, 27 C | 10.3 | 25.0 |
 | ff, 85 C | 10.5 | 25.2 |
 
-The sign-off simulation therefore misses about 15 fF at `gate`, more than the whole capacitance it sees there. The command bench `benches/edge.tcl` runs the pulse train with the edge term added, and the rows peak_error_edge and overshoot_edge hold it. In the sign-off run of 2026-12-23 on the extracted netlist the edge term moved the worst peak error from 10.99 mV to 10.88 mV, and the overshoot stayed at 0 with and without it.
+The sign-off simulation therefore misses about 15 fF at `gate`, more than the whole capacitance it sees there. The command bench `benches/edge.tcl` runs the pulse train with the edge term added, and the rows peak_error_edge and overshoot_edge hold it. In the sign-off run of the 2-core `.ci/run` of 2026-12-23, on the extracted netlist, the edge term moved the worst peak error from 10.99 mV to 10.88 mV, and the overshoot stayed at 0 with and without it.
 
 ### 4.3 lambda from C.5 to C.7
 
@@ -152,16 +152,16 @@ Three devices leave saturation in some case. MT does at a 0.5 V input, where the
 
 ## 9 Results
 
-The table below gives the worst figures over the nine corner points and the 40-sample mismatch run at tt, for the first cut (extracted, 2-core CI run of 2026-12-22), for this design on the schematic (`signoff sim signoff/spectroscopy.toml pulse --schematic --samples 40`, 2026-12-23) and for this design after RC extraction (`signoff run signoff/spectroscopy.toml`, 2026-12-23).
+The table below gives the worst figures over the nine corner points and the 40-sample mismatch run at tt, for the first cut (extracted, 2-core CI run of 2026-12-22), for this design on the schematic (`signoff sim signoff/spectroscopy.toml pulse --schematic --samples 40`, 2026-12-23) and for this design after RC extraction (`signoff run signoff/spectroscopy.toml` in the 2-core `.ci/run` of 2026-12-23 on a clean clone).
 
 | Row | First cut, extracted | Schematic | Extracted, RC |
 |---|---|---|---|
 | peak_error | 4.46 mV | 12.22 mV (ss, 85 C) | 10.99 mV (ss, 85 C) |
 | error_sigma_0v5 | 2.94 mV | 3.41 mV | 3.43 mV |
 | error_sigma_1v5 | 3.18 mV | 3.34 mV | 3.39 mV |
-| error_sigma_2v5 | 3.89 mV | 3.44 mV | 3.59 mV |
+| error_sigma_2v5 | 3.89 mV | 3.44 mV | 3.60 mV |
 | overshoot | 3.01 mV | 0 | 0 |
-| droop | 0.175 V/s | | 0.185 V/s (ff, 27 C) |
+| droop | 0.175 V/s | | 0.189 V/s (ff, 27 C) |
 | supply_current | 147.0 uA | 222.2 uA (ff, 85 C) | 221.8 uA (ff, 85 C) |
 | area | 6619 um2 | | 10197 um2 |
 | readout_gain | 0.838 V/V | 0.837 V/V | 0.837 V/V |

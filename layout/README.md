@@ -1,6 +1,6 @@
 # Spectroscopy channel layout
 
-The layout of the spectroscopy channel is drawn by `layout/channel.tcl`, a Magic script that places every device with the kit's device generators (`magic::gencell sky130::sky130_fd_pr__...`) and wires them on a fixed track scheme. The wiring is read from `golden/channel.tcl` and the sizes from `build/spectroscopy/sizes.tcl`, so a new sizes file gives a new layout without any change to the script. With the sizes of `profiles/spectroscopy.sizes.tcl` the block measures 9628 um2 (sign-off run of 2026-12-23).
+The layout of the spectroscopy channel is drawn by `layout/channel.tcl`, a Magic script that places every device with the kit's device generators (`magic::gencell sky130::sky130_fd_pr__...`) and wires them on a fixed track scheme. The wiring is read from `golden/channel.tcl` and the sizes from `build/spectroscopy/sizes.tcl`, so a new sizes file gives a new layout without any change to the script. With the sizes of `profiles/spectroscopy.sizes.tcl` the block measures 10197 um2 (sign-off in the `.ci/run` of 2026-12-23).
 
 ## 1 Build
 
