@@ -197,21 +197,12 @@ proc golden::gain::single {figures name deck} {
     return [golden::checks::value [lindex $values 0] $name $deck]
 }
 
-# Index of the greatest value of a list, the first of equals
-proc golden::gain::greatest {values} {
+# Index of the greatest or least value of a list, the first of equals
+proc golden::gain::extreme {values way} {
     set best 0
     for {set index 1} {$index < [llength $values]} {incr index} {
-        if {[lindex $values $index] > [lindex $values $best]} {
-            set best $index
-        }
-    }
-    return $best
-}
-
-proc golden::gain::least {values} {
-    set best 0
-    for {set index 1} {$index < [llength $values]} {incr index} {
-        if {[lindex $values $index] < [lindex $values $best]} {
+        set value [lindex $values $index]
+        if {$way eq "greatest" ? $value > [lindex $values $best] : $value < [lindex $values $best]} {
             set best $index
         }
     }
@@ -239,7 +230,7 @@ proc golden::gain::read_gain {figures levels gate deck} {
             dict lappend result $key $value
         }
     }
-    set best [greatest [dict get $result a0]]
+    set best [extreme [dict get $result a0] greatest]
     dict set result a0max [lindex [dict get $result a0] $best]
     dict set result level [lindex $levels $best]
     dict set result cg_at [lindex [dict get $result cg] $best]
@@ -264,7 +255,7 @@ proc golden::gain::read_sink {figures levels deck} {
         incr index
         lappend sinks [single $figures sink_$index $deck]
     }
-    set lowest [least $sinks]
+    set lowest [extreme $sinks least]
     return [dict create levels $levels sink $sinks least [lindex $sinks $lowest] \
         level [lindex $levels $lowest]]
 }
@@ -276,7 +267,7 @@ proc golden::gain::pick {points key way} {
     foreach name $names {
         lappend values [dict get $points $name $key]
     }
-    set index [expr {$way eq "greatest" ? [greatest $values] : [least $values]}]
+    set index [extreme $values $way]
     return [lindex $names $index]
 }
 

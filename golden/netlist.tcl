@@ -30,14 +30,21 @@ proc golden::netlist::refuse {message} {
 # Lines
 # ------------------------------------------------------------------
 
-# Joins continuation lines, so that every element is one line.
+# Joins continuation lines, so that every element is one line. A comment
+# line between an element and its continuation is kept apart, as ngspice
+# reads it.
 proc golden::netlist::lines {text} {
     set joined {}
+    set last -1
     foreach line [split $text \n] {
-        if {[string index $line 0] eq "+" && [llength $joined] > 0} {
-            lset joined end "[lindex $joined end] [string range $line 1 end]"
-        } else {
-            lappend joined $line
+        set first [string index [string trimleft $line] 0]
+        if {$first eq "+" && $last >= 0} {
+            lset joined $last "[lindex $joined $last] [string range [string trimleft $line] 1 end]"
+            continue
+        }
+        lappend joined $line
+        if {$first ni {* ""}} {
+            set last [expr {[llength $joined] - 1}]
         }
     }
     return $joined

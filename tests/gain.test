@@ -35,13 +35,13 @@ proc figures {a0 {gates {2.3 2.3 2.3}}} {
 # Picks
 # ----------------------------------------------------------------------------
 test greatest-orders {the greatest is found in either order} -body {
-    list [golden::gain::greatest {120 180 150}] [golden::gain::greatest {180 120 150}] \
-        [golden::gain::greatest {150 120 180}]
+    list [golden::gain::extreme {120 180 150} greatest] [golden::gain::extreme {180 120 150} greatest] \
+        [golden::gain::extreme {150 120 180} greatest]
 } -result {1 0 2}
 
 test least-orders {the least is found in either order} -body {
-    list [golden::gain::least {65e-6 60e-6 70e-6}] [golden::gain::least {60e-6 65e-6 70e-6}] \
-        [golden::gain::least {70e-6 65e-6 60e-6}]
+    list [golden::gain::extreme {65e-6 60e-6 70e-6} least] [golden::gain::extreme {60e-6 65e-6 70e-6} least] \
+        [golden::gain::extreme {70e-6 65e-6 60e-6} least]
 } -result {1 0 2}
 
 test pick-points {the point with the greatest and least A0,max, both orders} -body {

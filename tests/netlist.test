@@ -36,6 +36,11 @@ test without-instance {an instance goes with its continuation lines} -body {
         [string match "*XM1 d g vdd vdd*m=4*" $text] [string match *XRP2* $text]
 } -result {0 0 1 1}
 
+test without-comment-between {a continuation after a comment line joins the element} -body {
+    set text [golden::netlist::without ".subckt chan a b\nXMG a b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5\n* units\n+ W=0.42 m=22\n.ends" XMG]
+    list [string match *m=22* $text] [string match {*\* units*} $text]
+} -result {0 1}
+
 test without-case {the instance name is matched without case} -body {
     string match *XMG* [golden::netlist::without $channel xmg]
 } -result 0

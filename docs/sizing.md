@@ -91,7 +91,7 @@ The first cut's tail of 50 uA could not meet the rule. In a study run of the fir
 
 ## 5 OTA input pair and bias
 
-The pair is two nfet_05v0_nvt devices of W/L = 10/1. Avt / sqrt(Wi Li) = 8.56 / sqrt(10) = 2.7 mV, inside the 3.5 mV floor of the pair (DR-3). The folded-cascode loads add their own offset, and the 40-sample mismatch run gives 3.3 mV to 3.4 mV of error sigma at the three peaks on the schematic. Eq. 11 in the paper's form charges the whole input step to the hold node. In this OTA the hold-side device keeps the common source near `sense` once the input has fallen, so the step reaches the hold node only through that node's small swing (DR-10).
+The pair is two nfet_05v0_nvt devices of W/L = 10/1. Avt / sqrt(Wi Li) = 8.56 / sqrt(10) = 2.7 mV, inside the 3.5 mV floor of the pair (DR-3). The folded-cascode loads add their own offset, and the 40-sample mismatch run on the schematic (Section 9) gives 3.3 mV to 3.4 mV of error sigma at the three peaks. Eq. 11 in the paper's form charges the whole input step to the hold node. In this OTA the hold-side device keeps the common source near `sense` once the input has fallen, so the step reaches the hold node only through that node's small swing (DR-10).
 
 The tail (MT) carries 80 uA, and the two PMOS current sources MP1 and MP2 carry 90 uA each, so the cascode branches keep at least 10 uA at full imbalance. Every current is a mirror of the 10 uA `ibias` reference. The cascode gates come from two diode-connected devices (MPB3, 1 um by 1.5 um, and MNB4, 1 um by 4 um) biased at 10 uA.
 
@@ -101,7 +101,7 @@ Eq. 18 bounds Rh below epsilon VDD / (Ch V'imax) = 0.033 / 7.5e-6 = 4.4 kOhm. Rh
 
 ## 7 Reset and readout
 
-The reset switch MR is an nfet_g5v0d10v5 of 0.42 um by 1 um, long enough to keep its leakage near 0.4 pA at ff with 0.5 V held. The follower MF is a native nfet_05v0_nvt of W/L = 10/1 biased at 10 uA by MFB, so `out` follows `hold` from 0.5 V to 2.5 V at ss with a gain of 0.84 into 1 pF.
+The reset switch MR is an nfet_g5v0d10v5 of 0.42 um by 1 um, long enough that the droop row reads 0.189 V/s at ff, 27 C, about 0.4 pA on 2 pF, in the extracted run of Section 9. The follower MF is a native nfet_05v0_nvt of W/L = 10/1 biased at 10 uA by MFB, so `out` follows `hold` from 0.5 V to 2.5 V with a least gain of 0.837 into 1 pF (ss, 85 C, same run).
 
 ## 8 Operating points
 
