@@ -12,27 +12,34 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 # xschem needs a .xschem folder in HOME, which is empty in CI
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all constants gain schematic layout test own-tests signoff clean
+.PHONY: all constants sizes gain schematic layout test own-tests signoff clean
 .DELETE_ON_ERROR:
 
-all: $(BUILD)/constants.tcl $(BUILD)/$(NAME).spice $(BUILD)/$(NAME).gds $(BUILD)/$(NAME).lef
+all: $(BUILD)/constants.tcl $(BUILD)/sizes.tcl $(BUILD)/$(NAME).spice $(BUILD)/$(NAME).gds $(BUILD)/$(NAME).lef
 
 # ------------------------------------------------------------------
 # Process constants
 # ------------------------------------------------------------------
 
-$(BUILD)/constants.tcl: profiles/$(NAME).profile bin/golden $(wildcard golden/*.tcl golden/decks/*.spice golden/misses)
+CONSTANTS_SOURCES := $(addprefix golden/,checks.tcl profile.tcl runner.tcl constants.tcl mismatch.tcl misses)
+
+$(BUILD)/constants.tcl: profiles/$(NAME).profile bin/golden $(wildcard $(CONSTANTS_SOURCES) golden/decks/*.spice)
 	tclsh bin/golden constants profiles/$(NAME).profile
 
 constants: $(BUILD)/constants.tcl
 
 # ------------------------------------------------------------------
-# Sizes and schematic
+# Sizes, budget and schematic
 # ------------------------------------------------------------------
 
-$(BUILD)/sizes.tcl: profiles/$(NAME).sizes.tcl
-	mkdir -p $(BUILD)
-	cp $< $@
+# The sizing runs its own draft schematic through xschem, so it needs
+# the same HOME folder as the netlist below.
+$(BUILD)/sizes.tcl $(BUILD)/budget.md $(BUILD)/budget.csv &: $(BUILD)/constants.tcl \
+        profiles/$(NAME).profile profiles/$(NAME).drawn.tcl bin/golden golden/channel.tcl \
+        xschem/make_channel.tcl $(wildcard golden/*.tcl golden/decks/*.spice)
+	tclsh bin/golden size profiles/$(NAME).profile
+
+sizes: $(BUILD)/sizes.tcl
 
 $(BUILD)/$(NAME).sch: $(BUILD)/sizes.tcl golden/channel.tcl xschem/make_channel.tcl
 	tclsh xschem/make_channel.tcl $(BUILD)/sizes.tcl $@

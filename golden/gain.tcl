@@ -118,7 +118,9 @@ proc golden::gain::gain_steps {levels gate secant} {
             "alter @iprobe\[acmag\] = 0" \
             "op" \
             "let held = v(xdut.gate)" \
+            "let offset = v(in) - v(xdut.sense)" \
             "echo golden gate_$index = \$&held" \
+            "echo golden offset_$index = \$&offset" \
             "ac dec 10 $low $top" \
             "let gain = mag(v(xdut.gate))" \
             "let a0 = gain\[0\]" \
@@ -174,7 +176,7 @@ proc golden::gain::sink_steps {levels} {
 proc golden::gain::gain_expect {count secant} {
     set expect {}
     for {set index 1} {$index <= $count} {incr index} {
-        lappend expect gate_$index a0_$index pole_$index rg_$index cg_$index
+        lappend expect gate_$index offset_$index a0_$index pole_$index rg_$index cg_$index
     }
     if {$secant} {
         lappend expect secant_in_low secant_gate_low secant_in_high secant_gate_high
@@ -214,7 +216,7 @@ proc golden::gain::extreme {values way} {
 proc golden::gain::read_gain {figures levels gate deck} {
     variable held_limit
     set result [dict create levels $levels]
-    foreach key {a0 pole rg cg} {dict set result $key {}}
+    foreach key {a0 pole rg cg offset} {dict set result $key {}}
     set index 0
     foreach level $levels {
         incr index
@@ -222,6 +224,7 @@ proc golden::gain::read_gain {figures levels gate deck} {
         if {abs($held - $gate) > $held_limit} {
             refuse $deck "the servo held gate at $held V, not $gate V, at input $level V"
         }
+        dict lappend result offset [single $figures offset_$index $deck]
         foreach key {a0 pole rg cg} {
             set value [single $figures ${key}_$index $deck]
             if {$value <= 0} {
@@ -234,6 +237,7 @@ proc golden::gain::read_gain {figures levels gate deck} {
     dict set result a0max [lindex [dict get $result a0] $best]
     dict set result level [lindex $levels $best]
     dict set result cg_at [lindex [dict get $result cg] $best]
+    dict set result gate $gate
     return $result
 }
 

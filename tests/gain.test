@@ -23,6 +23,7 @@ proc figures {a0 {gates {2.3 2.3 2.3}}} {
     set figures [dict create]
     foreach index {1 2 3} gain $a0 gate $gates {
         dict set figures gate_$index $gate
+        dict set figures offset_$index [expr {-0.005 + $index*1e-4}]
         dict set figures a0_$index $gain
         dict set figures pole_$index 1e7
         dict set figures rg_$index 4e5
@@ -101,7 +102,7 @@ proc log {skip {replace {}}} {
 
 test parse-complete {every expected figure of the deck is read} -body {
     dict size [golden::runner::parse [log {}] gain.spice [golden::gain::gain_expect 3 1]]
-} -result 19
+} -result 22
 
 test parse-missing {a figure that did not print fails} -body {
     refusal {golden::runner::parse [log a0_2] gain.spice [golden::gain::gain_expect 3 1]}

@@ -114,4 +114,29 @@ test golden-gain-garbled-sizes {gain refuses a sizes file that does not read} -s
         [file exists [file join $work spectroscopy gain.tcl]]
 } -result {1 1 0}
 
+# ----------------------------------------------------------------------------
+# size
+# ----------------------------------------------------------------------------
+test golden-size-no-profile {size without a profile fails} -body {
+    golden size
+} -result {1 {golden: size: give exactly one profile}}
+
+test golden-size-no-constants {size before the constants names the missing file and writes nothing} -setup {
+    fresh
+} -body {
+    set result [golden size -build $work [file join $root profiles spectroscopy.profile]]
+    list [lindex $result 0] [string match "*cannot read*constants.tcl" [lindex $result 1]] \
+        [glob -nocomplain -directory $work *]
+} -result {1 1 {}}
+
+test golden-size-garbled-constants {size refuses a constants file that does not read} -setup {
+    fresh
+    file mkdir [file join $work spectroscopy]
+    file copy [file join $root tests cases size garbled.tcl] [file join $work spectroscopy constants.tcl]
+} -body {
+    set result [golden size -build $work [file join $root profiles spectroscopy.profile]]
+    list [lindex $result 0] [string match "*cannot read constants from*" [lindex $result 1]] \
+        [file exists [file join $work spectroscopy sizes.tcl]]
+} -result {1 1 0}
+
 cleanupTests

@@ -1,0 +1,843 @@
+# ------------------------------------------------------------------
+# size.tcl -- sizes of M1, Mg, the input pair and Rh, and the budget
+# ------------------------------------------------------------------
+
+package require Tcl 8.6
+
+foreach source {runner checks netlist constants gain} {
+    if {[info commands ::golden::${source}::*] eq ""} {
+        source [file join [file dirname [file normalize [info script]]] $source.tcl]
+    }
+}
+
+namespace eval golden::size {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+
+    # Drive margin of the full-slope gate over the OTA's lowest output
+    variable drive_margin  0.3
+    variable drive_points  {ss_m40 ss_85}
+    variable sink_factor   1.3
+
+    # Input pair floor, per pair and for the channel
+    variable pair_sigma    3.5e-3
+    variable channel_sigma 4e-3
+
+    # Allotment of the error row
+    variable allot_total    0.033
+    variable allot_positive 0.010
+    variable offset_spread  3
+
+    # Drawn sizes are rounded to this step, in um
+    variable grid 0.01
+
+    # Strip lengths of the resistor run, in um
+    variable strips {short 2 long 20}
+    variable strip_model res_high_po_0p35
+
+    # Budget terms are estimated at this point
+    variable budget_point tt_27
+
+    # Devices whose size the equations set
+    variable sized {M1 MG MI1 MI2 RH}
+
+    # Gate sweep step of the lowest-output run, V
+    variable sweep_step 0.005
+}
+
+proc golden::size::refuse {message} {
+    return -code error -errorcode {GOLDEN SIZE} "size: $message"
+}
+
+# ------------------------------------------------------------------
+# Inputs
+# ------------------------------------------------------------------
+
+# Value of one variable of a Tcl file of set commands, read in a safe
+# interpreter so that the file can run nothing else.
+proc golden::size::read_set {path name} {
+    if {![file readable $path]} {
+        refuse "cannot read $path"
+    }
+    set scope [interp create -safe]
+    set status [catch {
+        set channel [open $path]
+        set text [read $channel]
+        close $channel
+        $scope eval $text
+        $scope eval [list set $name]
+    } value]
+    interp delete $scope
+    if {$status} {
+        refuse "cannot read $name from $path: $value"
+    }
+    return $value
+}
+
+proc golden::size::number {value what} {
+    if {![golden::checks::number $value parsed]} {
+        refuse "$what '$value' is not a number"
+    }
+    return $parsed
+}
+
+# One constant of a device at a length, in SI units
+proc golden::size::constant {constants device length key} {
+    if {[catch {dict get $constants devices $device} lengths]} {
+        refuse "the constants hold no $device"
+    }
+    set found ""
+    dict for {measured entry} $lengths {
+        if {[golden::checks::number $measured parsed] && abs($parsed - $length) < 1e-9} {
+            set found $entry
+        }
+    }
+    if {$found eq ""} {
+        refuse "the constants hold no $device at L = $length um"
+    }
+    if {[catch {dict get $found $key value} value]} {
+        refuse "the constants hold no $key of $device at L = $length um"
+    }
+    return [number $value "$key of $device at L = $length um"]
+}
+
+proc golden::size::avt {constants device} {
+    if {[catch {dict get $constants devices $device avt value} value]} {
+        refuse "the constants hold no Avt of $device"
+    }
+    return [number $value "Avt of $device"]
+}
+
+proc golden::size::drive_gate {constants point} {
+    if {[catch {dict get $constants drive $point vgate} value]} {
+        refuse "the constants hold no full-slope gate voltage at $point"
+    }
+    return [number $value "full-slope gate voltage at $point"]
+}
+
+proc golden::size::drawn {drawn name key} {
+    if {[catch {dict get $drawn $name $key} value]} {
+        refuse "the drawn sizes give no $key for $name"
+    }
+    return [number $value "drawn $key of $name"]
+}
+
+# Linear interpolation in a table, held at its ends
+proc golden::size::interpolate {xs ys x} {
+    if {[llength $xs] != [llength $ys] || [llength $xs] == 0} {
+        refuse "interpolation table of [llength $xs] and [llength $ys] values"
+    }
+    if {$x <= [lindex $xs 0]} {return [lindex $ys 0]}
+    for {set index 1} {$index < [llength $xs]} {incr index} {
+        set x1 [lindex $xs $index]
+        if {$x <= $x1} {
+            set x0 [lindex $xs $index-1]
+            set y0 [lindex $ys $index-1]
+            set y1 [lindex $ys $index]
+            return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+        }
+    }
+    return [lindex $ys end]
+}
+
+# Key of the greatest or least value of a dict of records
+proc golden::size::pick {records key way} {
+    set best ""
+    dict for {name record} $records {
+        set value [dict get $record $key]
+        if {$best eq "" || ($way eq "greatest" ? $value > $top : $value < $top)} {
+            set best $name
+            set top $value
+        }
+    }
+    return $best
+}
+
+proc golden::size::up {value} {
+    variable grid
+    return [expr {$grid * ceil($value / $grid - 1e-9)}]
+}
+
+proc golden::size::down {value} {
+    variable grid
+    return [expr {$grid * floor($value / $grid + 1e-9)}]
+}
+
+proc golden::size::slope_current {profile} {
+    return [expr {[golden::constants::profile_value $profile hold_cap] \
+        * [golden::constants::profile_value $profile slope_max]}]
+}
+
+# ------------------------------------------------------------------
+# M1
+# ------------------------------------------------------------------
+
+# Eq. 1 solved for the gate voltage that carries Ch V'imax, with
+# mu Cox taken as the mobility of Eq. 2 times Cox, and Eq. 2's least
+# width beside it.
+proc golden::size::m1 {profile constants} {
+    set unit $golden::constants::m1
+    set device [dict get $unit device]
+    set width  [dict get $unit width]
+    set length [dict get $unit length]
+    set units  [dict get $unit units]
+
+    set mu  [constant $constants $device $length mu]
+    set cox [constant $constants $device $length cox]
+    set vt  [constant $constants $device $length vt]
+    set eta [constant $constants $device $length eta]
+    set vdd [golden::constants::profile_value $profile vdd]
+    set slope [golden::constants::profile_value $profile slope_max]
+    set ch [golden::constants::profile_value $profile hold_cap]
+    set current [slope_current $profile]
+
+    set mucox [expr {$mu * $cox}]
+    set w [expr {$units * $width * 1e-6}]
+    set l [expr {$length * 1e-6}]
+    set vov [expr {sqrt(2 * $current * $l / ($mucox * $w))}]
+    set vgate [expr {$vdd - $vt - $vov}]
+    if {$vgate <= 0} {
+        refuse [format "%d units of %g um by %g um need a gate %.3f V below vss for Ch V'imax" \
+            $units $width $length [expr {-$vgate}]]
+    }
+
+    # Eq. 2, the limiting case Vg,min = 0
+    set ratio [expr {2 * $slope * $l * $l / ($mu * ($vdd - $vt) ** 2)}]
+    set least [expr {$ratio * $ch / ($cox * $l) * 1e6}]
+
+    return [dict create device $device width $width length $length units $units \
+        mu $mu cox $cox mucox $mucox vt $vt eta $eta current $current vov $vov vgate $vgate \
+        eq2_ratio $ratio eq2_width $least \
+        load [expr {$cox * $w * $l * (1.0 / 3 + $eta)}]]
+}
+
+# Margin of the full-slope gate over the OTA's lowest output at each
+# drive point
+proc golden::size::drive {constants lowest} {
+    variable drive_margin
+    set points {}
+    dict for {point low} $lowest {
+        set vgate [drive_gate $constants $point]
+        set low [number $low "lowest output at $point"]
+        dict set points $point [dict create vgate $vgate low $low margin [expr {$vgate - $low}]]
+    }
+    if {[dict size $points] == 0} {
+        refuse "no lowest output is given"
+    }
+    set least [pick $points margin least]
+    set margin [dict get $points $least margin]
+    return [dict create points $points least $least margin $margin \
+        status [expr {$margin >= $drive_margin ? "pass" : "fail"}]]
+}
+
+# ------------------------------------------------------------------
+# lambda
+# ------------------------------------------------------------------
+
+# C.7 at each point, with Cgp the larger of the profile's allowance and
+# the measured capacitance at gate. A0,max at or over the C.9 bound stops
+# the tool.
+proc golden::size::lambda {points m1 profile} {
+    set ch [golden::constants::profile_value $profile hold_cap]
+    set allowance [golden::constants::profile_value $profile cgp]
+    set load [dict get $m1 load]
+    set bound [expr {$ch / $load}]
+
+    set table {}
+    dict for {point figures} $points {
+        set a0 [number [dict get $figures a0max] "A0,max at $point"]
+        set cg [number [dict get $figures cg] "Cg at $point"]
+        if {$a0 <= 0 || $cg <= 0} {
+            refuse "A0,max $a0 and Cg $cg at $point must be positive"
+        }
+        if {$a0 >= $bound} {
+            refuse [format "A0,max %.1f at %s is not below the C.9 bound %.1f" $a0 $point $bound]
+        }
+        set cgp [expr {max($allowance, $cg)}]
+        set denominator [expr {1 - $a0 * $load / $ch}]
+        dict set table $point [dict create a0max $a0 cg $cg cgp $cgp \
+            lambda [expr {$a0 * $cgp / $ch / $denominator}] \
+            measured [expr {$a0 * $cg / $ch / $denominator}]]
+    }
+    if {[dict size $table] == 0} {
+        refuse "no gain point is given"
+    }
+    set worst [pick $table lambda greatest]
+    set needed [dict get $table $worst lambda]
+    set units [dict get $m1 units]
+    set mirror [expr {int(ceil($needed * $units - 1e-9))}]
+    return [dict create points $table worst $worst needed $needed bound $bound \
+        units $mirror lambda [expr {double($mirror) / $units}]]
+}
+
+# Least sink at the full-slope gate against 1.3 lambda Ch V'imax
+proc golden::size::sink {sinks lambda profile} {
+    variable sink_factor
+    set required [expr {$sink_factor * $lambda * [slope_current $profile]}]
+    set points {}
+    dict for {point value} $sinks {
+        dict set points $point [dict create sink [number $value "sink at $point"]]
+    }
+    if {[dict size $points] == 0} {
+        refuse "no sink current is given"
+    }
+    set weakest [pick $points sink least]
+    set least [dict get $points $weakest sink]
+    return [dict create points $points weakest $weakest sink $least required $required \
+        status [expr {$least >= $required ? "pass" : "fail"}]]
+}
+
+# ------------------------------------------------------------------
+# Input pair
+# ------------------------------------------------------------------
+
+# The offset of Eq. 10 falls as 1/sqrt(A), and the refined coupling
+# grows as sqrt(A): the common source steps by Vgs(I) - Vgs(I/2) when
+# the input side turns off, and reaches the hold node through the
+# hold-side device's Cgs. Their sum is least at A = offset / coupling
+# per unit, and the floor is the pair's own sigma.
+proc golden::size::pair {profile constants drawn tail} {
+    variable pair_sigma
+    set device nfet_05v0_nvt
+    set length [drawn $drawn MI1 l]
+    set units  [drawn $drawn MI1 m]
+    set avt   [avt $constants $device]
+    set cox   [constant $constants $device $length cox]
+    set eta   [constant $constants $device $length eta]
+    set mucox [constant $constants $device $length mu_cox]
+    set ch [golden::constants::profile_value $profile hold_cap]
+    set l [expr {$length * 1e-6}]
+    if {$tail <= 0} {
+        refuse "tail current $tail is not positive"
+    }
+
+    set offset [expr {$avt}]
+    set step [expr {$l * sqrt(2 / $mucox) * (sqrt($tail) - sqrt($tail / 2.0))}]
+    set coupling [expr {$cox * (2.0 / 3 + $eta) * $step / $ch}]
+    set floor [expr {($avt / $pair_sigma) ** 2}]
+    set trade [expr {$offset / $coupling}]
+    set binding [expr {$trade > $floor ? "trade" : "floor"}]
+    set area [expr {max($floor, $trade)}]
+    set width [up [expr {$area * 1e12 / ($length * $units)}]]
+    set drawn_area [expr {$width * $length * $units * 1e-12}]
+
+    return [dict create device $device length $length units $units width $width \
+        floor $floor trade $trade area $area binding $binding drawn_area $drawn_area \
+        avt $avt cox $cox eta $eta mucox $mucox tail $tail \
+        sigma [expr {$avt / sqrt($drawn_area)}] \
+        step [expr {$step / sqrt($drawn_area)}] \
+        coupling [expr {-$coupling * sqrt($drawn_area)}]]
+}
+
+# ------------------------------------------------------------------
+# Rh
+# ------------------------------------------------------------------
+
+# The largest Rh that meets Eq. 18, drawn from the measured strip, and
+# whether Eq. 17 holds for it. omega_a is the least dominant pole at gate.
+proc golden::size::rh {profile resistor omega} {
+    set epsilon [golden::constants::profile_value $profile accuracy]
+    set vdd [golden::constants::profile_value $profile vdd]
+    set ch [golden::constants::profile_value $profile hold_cap]
+    set slope [golden::constants::profile_value $profile slope_max]
+    set per [number [dict get $resistor per_um] "strip resistance per um"]
+    set ends [number [dict get $resistor ends] "strip end resistance"]
+    if {$per <= 0} {
+        refuse "strip resistance per um $per is not positive"
+    }
+    if {$omega <= 0} {
+        refuse "dominant pole $omega is not positive"
+    }
+
+    set accuracy [expr {$epsilon * $vdd / ($ch * $slope)}]
+    set stability [expr {4 / ($omega * $ch)}]
+    set length [down [expr {($accuracy - $ends) / $per}]]
+    if {$length <= 0} {
+        refuse [format "the Eq. 18 bound %.0f Ohm is below the strip's ends" $accuracy]
+    }
+    set value [expr {$ends + $per * $length}]
+
+    # Held error, triangular limiting case and CR-RC2 peak
+    set amplitude [expr {[golden::constants::profile_value $profile input_max] \
+        - [golden::constants::profile_value $profile baseline]}]
+    set shaping [expr {[golden::constants::profile_value $profile peaking_time] / 2}]
+    set tau [expr {$ch * $value}]
+
+    return [dict create accuracy $accuracy stability $stability length $length value $value \
+        window [expr {$stability < $accuracy ? "open" : "empty"}] \
+        stable [expr {$value > $stability}] \
+        triangular [expr {-$slope * $tau}] \
+        shaped [expr {-$amplitude * $tau * $tau / (4 * $shaping * $shaping)}]]
+}
+
+# Per-length and end resistance from two strip lengths
+proc golden::size::strip {short long} {
+    variable strips
+    set short [number $short "short strip resistance"]
+    set long [number $long "long strip resistance"]
+    set span [expr {[dict get $strips long] - [dict get $strips short]}]
+    set per [expr {($long - $short) / $span}]
+    if {$per <= 0} {
+        refuse "the long strip ($long Ohm) does not exceed the short one ($short Ohm)"
+    }
+    return [dict create per_um $per ends [expr {$short - $per * [dict get $strips short]}]]
+}
+
+# ------------------------------------------------------------------
+# Budget
+# ------------------------------------------------------------------
+
+# The ten terms of the paper's Section 2.2, each estimated for the
+# condition of its isolating bench at the budget point, then the Rh
+# term in both forms and the M1 drive. gain holds A0,max, Cg, the held
+# gate and the servo's input offsets at input_min, the middle level and
+# input_max.
+proc golden::size::budget {profile constants m1 pair lambda gain rh} {
+    set vdd [golden::constants::profile_value $profile vdd]
+    set ch  [golden::constants::profile_value $profile hold_cap]
+    set slope [golden::constants::profile_value $profile slope_max]
+    set peak [golden::constants::profile_value $profile input_max]
+    set low  [golden::constants::profile_value $profile input_min]
+    set base [golden::constants::profile_value $profile baseline]
+
+    set device [dict get $m1 device]
+    set length [dict get $m1 length]
+    if {[catch {
+        set xi_table [dict get $constants devices $device $length xi]
+        set xi [interpolate [dict get $xi_table drain] [dict get $xi_table value] $peak]
+    }]} {
+        refuse "the constants hold no xi table of $device at L = $length um"
+    }
+    set xi [number $xi "xi of $device"]
+    set oxide [expr {[dict get $m1 cox] * [dict get $m1 units] * [dict get $m1 width] \
+        * [dict get $m1 length] * 1e-12}]
+    set vgate [dict get $m1 vgate]
+    set vov [dict get $m1 vov]
+    set vt [dict get $m1 vt]
+
+    set a0 [number [dict get $gain a0max] "A0,max at the budget point"]
+    set cg [number [dict get $gain cg] "Cg at the budget point"]
+    set held [number [dict get $gain gate] "held gate at the budget point"]
+    lassign [dict get $gain offset] off_low off_mid off_high
+    foreach value [list $off_low $off_mid $off_high] {
+        number $value "servo input offset"
+    }
+    set ratio [dict get $lambda lambda]
+    set area [dict get $pair drawn_area]
+
+    set terms {}
+    dict set terms cgd [dict create equation 3 bench "triangular peak at V'imax" \
+        value [expr {($vdd - $vgate) * [dict get $m1 load] / $ch}] \
+        note [format "gate step %.3f V from the Eq. 1 gate to vdd" [expr {$vdd - $vgate}]]]
+    dict set terms qch [dict create equation 5 bench "triangular peak at V'imax" \
+        value [expr {$oxide * $vov / (3 * $ch)}] \
+        note [format "a third of Cox W L (VDD - Vg - VT), overdrive %.3f V" $vov]]
+    dict set terms cd [dict create equation 6 bench "triangular peak at V'imax, Vhp at input_max" \
+        value [expr {-$peak * $oxide * (1.0 / 3 + $xi) / $ch}] \
+        note [format "xi %.3f at a %.2f V drain" $xi $peak]]
+    dict set terms a0 [dict create equation 9 bench "slow peak" \
+        value [expr {-$vt / $a0}] \
+        note [format "gate at the peak VDD - VT, %.3f V below the pull-up's rest at vdd, A0,max %.1f" $vt $a0]]
+    dict set terms vocm [dict create equation 9 bench "slow peak" \
+        value [expr {($vdd - $held) / $a0 - $off_mid}] \
+        note [format "output reference %.4f V, from the servo's offset %.3g V at gate %.3f V" \
+            [expr {$held + $a0 * $off_mid}] $off_mid $held]]
+    dict set terms offset [dict create equation 10 bench "Monte Carlo of the OTA, 40 samples" \
+        value [dict get $pair sigma] \
+        note [format "sigma of either sign, Avt / sqrt(Wi Li) over %.2f um2" [expr {$area * 1e12}]]]
+    set cmrr_low [expr {-($off_low - $off_mid)}]
+    set cmrr_high [expr {-($off_high - $off_mid)}]
+    dict set terms cmrr [dict create equation 9 bench "slow peaks at input_min and input_max" \
+        value [expr {abs($cmrr_high) >= abs($cmrr_low) ? $cmrr_high : $cmrr_low}] \
+        low $cmrr_low high $cmrr_high \
+        note [format "%.3g V at input_min, %.3g V at input_max, from the servo's offsets" $cmrr_low $cmrr_high]]
+    dict set terms cc [dict create equation 11 bench "falling input edge after a held peak" \
+        value [dict get $pair coupling] \
+        note [format "refined: common-source step %.3f V through the hold-side Cgs; the paper's Eq. 11 with a %.1f V edge gives %.3g V" \
+            [dict get $pair step] [expr {$peak - $base}] \
+            [expr {($peak - $base) * [dict get $pair cox] * $area * (2.0 / 3 + [dict get $pair eta]) / 2 / $ch}]]]
+    dict set terms ci [dict create equation 13 bench "slow peak at input_max" \
+        value 0.0 \
+        note [format "refined: the hold-side device stays saturated, so its gate charge moves only with the common-source step of the Cc term; the paper's Eq. 13 gives %.3g V" \
+            [expr {$peak * [dict get $pair cox] * $area / (3 * $ch)}]]]
+    set gate_load [expr {$cg + $ratio * [dict get $m1 load]}]
+    set rate [expr {$ratio * [dict get $m1 current] / $gate_load}]
+    dict set terms speed [dict create equation 15 bench "triangular peak at V'imax" \
+        value [expr {$slope * $vov / $rate}] \
+        note [format "gate rises %.3f V to turn M1 off at %.3g V/s, lambda Ch V'imax on %.1f fF" \
+            $vov $rate [expr {$gate_load * 1e15}]]]
+
+    # Allotment
+    variable offset_spread
+    variable allot_total
+    variable allot_positive
+    set total 0.0
+    set positive 0.0
+    set magnitudes {}
+    dict for {name term} $terms {
+        set value [dict get $term value]
+        switch -- $name {
+            offset {
+                set magnitude [expr {$offset_spread * $value}]
+                set rise $magnitude
+            }
+            cmrr {
+                set magnitude [expr {abs($value)}]
+                set rise [expr {max(0.0, [dict get $term low], [dict get $term high])}]
+            }
+            default {
+                set magnitude [expr {abs($value)}]
+                set rise [expr {max(0.0, $value)}]
+            }
+        }
+        dict set magnitudes $name [dict create magnitude $magnitude]
+        set total [expr {$total + $magnitude}]
+        set positive [expr {$positive + $rise}]
+    }
+    set total [expr {$total + abs([dict get $rh shaped])}]
+    set largest [pick $magnitudes magnitude greatest]
+
+    return [dict create terms $terms \
+        rh [dict create triangular [dict get $rh triangular] shaped [dict get $rh shaped] value [dict get $rh value]] \
+        drive [dict create vgate $vgate current [dict get $m1 current]] \
+        total $total positive $positive largest $largest \
+        total_status [expr {$total <= $allot_total ? "pass" : "fail"}] \
+        positive_status [expr {$positive <= $allot_positive ? "pass" : "fail"}]]
+}
+
+# ------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------
+
+proc golden::size::resistor_run {folder} {
+    variable strips
+    set tokens [dict create header [golden::gain::header [golden::runner::library] tt] temp 27 \
+        short [dict get $strips short] long [dict get $strips long]]
+    return [dict create name resistor folder [file join $folder resistor] \
+        deck [golden::constants::fill resistor.spice $tokens] expect {short long}]
+}
+
+# Gate sweep with the input overdriven: the lowest gate at which the
+# OTA still sinks the mirror's full-slope current. A sweep whose top
+# already falls short gives the full-slope gate itself, no margin.
+proc golden::size::lowest_steps {levels vgate target} {
+    variable sweep_step
+    set overdrive $golden::gain::overdrive
+    set steps {}
+    set index 0
+    foreach level $levels {
+        incr index
+        lappend steps \
+            "alter vsense dc = $level" \
+            "alter vin dc = [expr {$level + $overdrive}]" \
+            "dc vforce 0 $vgate $sweep_step" \
+            "let sink = -i(vforce)" \
+            "let top = sink\[length(sink) - 1\]" \
+            "if top < $target" \
+            "echo golden low_$index = $vgate" \
+            "else" \
+            "meas dc low_$index when sink=$target cross=last" \
+            "echo golden low_$index = \$&low_$index" \
+            "end" \
+            "destroy all"
+    }
+    return [join $steps \n]
+}
+
+proc golden::size::lowest_runs {profile constants netlist folder target} {
+    variable drive_points
+    set input_min [golden::constants::profile_value $profile input_min]
+    set input_max [golden::constants::profile_value $profile input_max]
+    set levels [list $input_min [expr {($input_min + $input_max) / 2.0}] $input_max]
+    set runs {}
+    foreach name $drive_points {
+        set point [dict get $golden::gain::points $name]
+        set vgate [drive_gate $constants $name]
+        set tokens [dict create header [golden::gain::header [golden::runner::library] [dict get $point process]] \
+            temp [dict get $point temp] netlist $netlist vdd [golden::gain::supply $point $profile] \
+            level [lindex $levels 0] gate $vgate steps [lowest_steps $levels $vgate $target]]
+        lappend runs [dict create name lowest_$name folder [file join $folder lowest_$name] \
+            deck [golden::constants::fill sink.spice $tokens] \
+            expect [lmap index {1 2 3} {string cat low_ $index}] point $name]
+    }
+    return $runs
+}
+
+# Highest of the three lowest outputs of a run, the one that binds
+proc golden::size::read_lowest {figures deck} {
+    set values {}
+    foreach index {1 2 3} {
+        lappend values [golden::gain::single $figures low_$index $deck]
+    }
+    return [lindex $values [golden::gain::extreme $values greatest]]
+}
+
+# Draft netlist of the channel from the sizes, through the schematic
+# generator and xschem, in a folder of its own
+proc golden::size::netlist {sizes lambda folder name} {
+    variable root
+    file mkdir $folder
+    set draft [file join $folder draft.tcl]
+    write_sizes $sizes $lambda {} $draft "the draft sizes of bin/golden size"
+    set schematic [file join $folder $name.sch]
+    if {[catch {exec tclsh [file join $root xschem make_channel.tcl] $draft $schematic 2>@1} message]} {
+        refuse "schematic generator failed: $message"
+    }
+    set home [file normalize [file join $folder xschem-home]]
+    file mkdir [file join $home .xschem]
+    set rcfile [file join $::env(PDK_ROOT) sky130A libs.tech xschem xschemrc]
+    set saved [expr {[info exists ::env(HOME)] ? $::env(HOME) : ""}]
+    set ::env(HOME) $home
+    set status [catch {exec sh -c {cd "$1" && exec xschem -n -s -q -x --rcfile "$2" \
+        --tcl 'set undo_type memory; set top_is_subckt 1' -o . -N "$3.spice" "$3.sch"} \
+        sh [file normalize $folder] $rcfile $name </dev/null 2>@1} message]
+    set ::env(HOME) $saved
+    set netlist [file join [file normalize $folder] $name.spice]
+    set found 0
+    if {[file readable $netlist]} {
+        set channel [open $netlist]
+        set found [regexp -line "^\\.subckt $name " [read $channel]]
+        close $channel
+    }
+    if {!$found} {
+        refuse "xschem wrote no subcircuit $name into $netlist: $message"
+    }
+    return $netlist
+}
+
+# ------------------------------------------------------------------
+# Sizing
+# ------------------------------------------------------------------
+
+proc golden::size::size {profile constants drawn folder args} {
+    variable sized
+    set jobs [golden::runner::cores]
+    foreach {option value} $args {
+        switch -- $option {
+            -jobs {set jobs $value}
+            default {refuse "unknown option $option"}
+        }
+    }
+    set name [dict get $profile name]
+    dict for {device entry} $drawn {
+        if {$device in {M1 MG}} {
+            refuse "$device is sized by the equations and may not be drawn"
+        }
+    }
+    file mkdir $folder
+
+    # M1 and the input pair
+    set m1 [m1 $profile $constants]
+    set tail [expr {[drawn $drawn MT m] * $golden::gain::ibias}]
+    set pair [pair $profile $constants $drawn $tail]
+
+    # Strip resistance
+    set results [golden::runner::run_all [list [resistor_run $folder]] -jobs 1 -label "size resistor"]
+    set deck [file join [file normalize $folder] resistor deck.spice]
+    set resistor [strip [golden::gain::single [dict get $results resistor] short $deck] \
+        [golden::gain::single [dict get $results resistor] long $deck]]
+    set rh [rh $profile $resistor 1.0]
+
+    # Draft with Mg at one unit, measured without it
+    set sizes [assemble $drawn $m1 $pair $rh [dict get $m1 units]]
+    set netlist [netlist $sizes 1 [file join $folder draft] $name]
+    set measured [golden::gain::measure $profile $constants $netlist [file join $folder gain] \
+        -jobs $jobs -tail [expr {int([drawn $drawn MT m])}]]
+
+    # lambda, the sink rule and the drive margin
+    set points {}
+    set poles {}
+    dict for {point figures} [dict get $measured points] {
+        dict set points $point [dict create a0max [dict get $figures a0max] cg [dict get $figures cg_at]]
+        set index [lsearch -exact [dict get $figures levels] [dict get $figures level]]
+        dict set poles $point [dict create pole [lindex [dict get $figures pole] $index]]
+    }
+    set ratio [lambda $points $m1 $profile]
+    set sinks {}
+    dict for {point entry} [dict get $measured sink] {
+        dict set sinks $point [dict get $entry least]
+    }
+    set sink [sink $sinks [dict get $ratio lambda] $profile]
+
+    set target [expr {[dict get $ratio lambda] * [dict get $m1 current]}]
+    set bare [file normalize [file join $folder gain without_mg_model.spice]]
+    set runs [lowest_runs $profile $constants $bare [file join $folder lowest] $target]
+    set results [golden::runner::run_all [lmap run $runs {dict filter $run key name folder deck expect}] \
+        -jobs $jobs -label "size lowest output"]
+    set lowest {}
+    foreach run $runs {
+        set deck [file join [file normalize [dict get $run folder]] deck.spice]
+        dict set lowest [dict get $run point] [read_lowest [dict get $results [dict get $run name]] $deck]
+    }
+    set drive [drive $constants $lowest]
+
+    # Rh against the least pole at gate
+    set slowest [pick $poles pole least]
+    set rh [rh $profile $resistor [expr {2 * acos(-1) * [dict get $poles $slowest pole]}]]
+    dict set rh pole_point $slowest
+    dict set rh pole [dict get $poles $slowest pole]
+
+    # Budget at its point
+    variable budget_point
+    set figures [dict get $measured points $budget_point]
+    set gain [dict create a0max [dict get $figures a0max] cg [dict get $figures cg_at] \
+        gate [dict get $figures gate] offset [dict get $figures offset]]
+    set budget [budget $profile $constants $m1 $pair $ratio $gain $rh]
+
+    set sizes [assemble $drawn $m1 $pair $rh [dict get $ratio units]]
+    return [dict create sizes $sizes lambda [dict get $ratio lambda] m1 $m1 pair $pair rh $rh \
+        resistor $resistor ratio $ratio sink $sink drive $drive budget $budget gain $measured \
+        origins [origins $drawn $m1 $pair $rh $ratio]]
+}
+
+# Every size: the drawn ones and the five that the equations set
+proc golden::size::assemble {drawn m1 pair rh mirror} {
+    set sizes {}
+    dict for {device entry} $drawn {
+        dict set sizes $device $entry
+    }
+    set unit [list w [tidy [dict get $m1 width]] l [tidy [dict get $m1 length]]]
+    dict set sizes M1 [concat $unit [list m [tidy [dict get $m1 units]]]]
+    dict set sizes MG [concat $unit [list m [tidy $mirror]]]
+    foreach device {MI1 MI2} {
+        dict set sizes $device [list w [tidy [dict get $pair width]] l [tidy [dict get $pair length]] \
+            m [tidy [dict get $pair units]]]
+    }
+    dict set sizes RH [list w [tidy [drawn $drawn RH w]] l [tidy [dict get $rh length]] \
+        m [tidy [drawn $drawn RH m]]]
+    return $sizes
+}
+
+# Shortest text of a drawn size
+proc golden::size::tidy {value} {
+    return [format %.6g $value]
+}
+
+proc golden::size::origins {drawn m1 pair rh ratio} {
+    set origins {}
+    dict for {device entry} $drawn {
+        dict set origins $device "drawn"
+    }
+    dict set origins M1 [format "four units at the kit's least size; Eq. 1 with mu Cox = mu x Cox gives a %.3f V gate for Ch V'imax, Eq. 2 asks for %.3g um of width" \
+        [dict get $m1 vgate] [dict get $m1 eq2_width]]
+    dict set origins MG [format "C.7 asks for lambda >= %.3f at %s, rounded up to %d units of M1's size" \
+        [dict get $ratio needed] [dict get $ratio worst] [dict get $ratio units]]
+    foreach device {MI1 MI2} {
+        dict set origins $device [format "%s binds: floor %.2f um2 from Eq. 10 at %.1f mV, trade %.2f um2 of Eq. 10 against the refined Eq. 11" \
+            [dict get $pair binding] [expr {[dict get $pair floor] * 1e12}] \
+            [expr {$golden::size::pair_sigma * 1e3}] [expr {[dict get $pair trade] * 1e12}]]
+    }
+    dict set origins RH [format "the largest strip under the Eq. 18 bound of %.0f Ohm, %.0f Ohm drawn" \
+        [dict get $rh accuracy] [dict get $rh value]]
+    return $origins
+}
+
+# ------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------
+
+proc golden::size::write_sizes {sizes lambda origins path source} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel "# Generated by bin/golden size from $source. Do not edit."
+    puts $channel "# Widths and lengths in um, m is the number of equal parallel units"
+    puts $channel "# and series the number of equal strips in series."
+    puts $channel ""
+    puts $channel "set lambda [format %.6g $lambda]"
+    puts $channel ""
+    puts $channel "set sizes \{"
+    dict for {device entry} $sizes {
+        set fields {}
+        foreach {key value} $entry {
+            lappend fields [format "%s %-5s" $key $value]
+        }
+        puts $channel [format "    %-5s \{%s\}" $device [string trimright [join $fields " "]]]
+    }
+    puts $channel "\}"
+    if {[dict size $origins]} {
+        puts $channel ""
+        puts $channel "set origins \{"
+        dict for {device text} $origins {
+            puts $channel [format "    %-5s %s" $device [list $text]]
+        }
+        puts $channel "\}"
+    }
+    close $channel
+}
+
+# Names of the budget terms as the tables print them
+namespace eval golden::size {
+    variable titles {
+        cgd     "Cgd coupling of M1"
+        qch     "channel charge of M1"
+        cd      "drain capacitance of M1"
+        a0      "finite gain A0"
+        vocm    "output reference Vo,cm"
+        offset  "offset"
+        cmrr    "CMRR"
+        cc      "input coupling Cc"
+        ci      "input capacitance Ci"
+        speed   "finite OTA speed"
+    }
+}
+
+proc golden::size::millivolts {value} {
+    return [format %+.3f [expr {$value * 1e3}]]
+}
+
+proc golden::size::write_budget {budget markdown csv source} {
+    variable titles
+    variable allot_total
+    variable allot_positive
+    variable offset_spread
+    variable budget_point
+
+    # CSV
+    set channel [open $csv w]
+    puts $channel "# Generated by bin/golden size from $source. Do not edit."
+    puts $channel "term,equation,bench,value_V,note"
+    dict for {name term} [dict get $budget terms] {
+        puts $channel [join [list $name [dict get $term equation] \"[dict get $term bench]\" \
+            [format %.6g [dict get $term value]] \"[string map {\" '} [dict get $term note]]\"] ,]
+    }
+    set rh [dict get $budget rh]
+    puts $channel "rh_triangular,18,\"triangular peak at V'imax\",[format %.6g [dict get $rh triangular]],\"Rh [format %.0f [dict get $rh value]] Ohm\""
+    puts $channel "rh_shaped,18,\"CR-RC2 peak of the profile\",[format %.6g [dict get $rh shaped]],\"Rh [format %.0f [dict get $rh value]] Ohm\""
+    set drive [dict get $budget drive]
+    puts $channel "m1_drive,1,\"M1 held at the Eq. 1 gate\",[format %.6g [dict get $drive vgate]],\"gate voltage for [format %.3g [dict get $drive current]] A\""
+    close $channel
+
+    # Markdown
+    set channel [open $markdown w]
+    puts $channel "<!-- Generated by bin/golden size from $source. Do not edit. -->"
+    puts $channel "# Error budget"
+    puts $channel ""
+    puts $channel "Each term is estimated at $budget_point for the condition of its isolating bench, signed, in millivolts."
+    puts $channel ""
+    puts $channel "| Term | Equation | Isolating bench | Estimate (mV) | Basis |"
+    puts $channel "|---|---|---|---|---|"
+    dict for {name term} [dict get $budget terms] {
+        set value [millivolts [dict get $term value]]
+        if {$name eq "offset"} {set value "±[string range $value 1 end]"}
+        puts $channel "| [dict get $titles $name] | [dict get $term equation] | [dict get $term bench] | $value | [dict get $term note] |"
+    }
+    puts $channel ""
+    puts $channel "The Rh term and the M1 drive are given beside the ten terms."
+    puts $channel ""
+    puts $channel "| Item | Equation | Condition | Value |"
+    puts $channel "|---|---|---|---|"
+    puts $channel "| Rh term, limiting case | 18 | triangular peak at V'imax | [millivolts [dict get $rh triangular]] mV |"
+    puts $channel "| Rh term, profile's peak | 18 | CR-RC2 peak | [millivolts [dict get $rh shaped]] mV |"
+    puts $channel "| M1 drive | 1 | M1 held at the predicted gate | [format %.4f [dict get $drive vgate]] V for [format %.3g [dict get $drive current]] A |"
+    puts $channel ""
+    puts $channel "## Allotment"
+    puts $channel ""
+    puts $channel "The offset enters the allotment at $offset_spread sigma, the CMRR term at its larger end and the Rh term for the profile's peak."
+    puts $channel ""
+    puts $channel "| Sum | Value (mV) | Allotted (mV) | Status |"
+    puts $channel "|---|---|---|---|"
+    puts $channel "| magnitudes | [format %.3f [expr {[dict get $budget total] * 1e3}]] | [format %.1f [expr {$allot_total * 1e3}]] | [dict get $budget total_status] |"
+    puts $channel "| positive terms at the peak | [format %.3f [expr {[dict get $budget positive] * 1e3}]] | [format %.1f [expr {$allot_positive * 1e3}]] | [dict get $budget positive_status] |"
+    puts $channel ""
+    puts $channel "The largest term is [dict get $titles [dict get $budget largest]]."
+    close $channel
+}
