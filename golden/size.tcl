@@ -533,11 +533,17 @@ proc golden::size::lowest_steps {levels vgate target} {
             "let sink = -i(vforce)" \
             "let top = sink\[length(sink) - 1\]" \
             "if top < $target" \
-            "echo golden low_$index = $vgate" \
+            "let low_$index = $vgate" \
             "else" \
             "meas dc low_$index when sink=$target cross=last" \
-            "echo golden low_$index = \$&low_$index" \
             "end" \
+            "echo golden low_$index = \$&low_$index" \
+            "set lowest = \"\$&low_$index\"" \
+            "destroy all" \
+            "alter vforce dc = \$lowest" \
+            "op" \
+            "let sink = -i(vforce)" \
+            "echo golden held_$index = \$&sink" \
             "destroy all"
     }
     return [join $steps \n]
@@ -557,18 +563,23 @@ proc golden::size::lowest_runs {profile constants netlist folder target} {
             level [lindex $levels 0] gate $vgate steps [lowest_steps $levels $vgate $target]]
         lappend runs [dict create name lowest_$name folder [file join $folder lowest_$name] \
             deck [golden::constants::fill sink.spice $tokens] \
-            expect [lmap index {1 2 3} {string cat low_ $index}] point $name]
+            expect [concat [lmap index {1 2 3} {string cat low_ $index}] \
+                [lmap index {1 2 3} {string cat held_ $index}]] point $name]
     }
     return $runs
 }
 
-# Highest of the three lowest outputs of a run, the one that binds
+# Highest of the three lowest outputs of a run, the one that binds, and
+# the sink that an operating point at that gate reads
 proc golden::size::read_lowest {figures deck} {
     set values {}
+    set sinks {}
     foreach index {1 2 3} {
         lappend values [golden::gain::single $figures low_$index $deck]
+        lappend sinks [golden::gain::single $figures held_$index $deck]
     }
-    return [lindex $values [golden::gain::extreme $values greatest]]
+    set best [golden::gain::extreme $values greatest]
+    return [list [lindex $values $best] [lindex $sinks $best]]
 }
 
 # Draft netlist of the channel from the sizes, through the schematic
@@ -664,11 +675,29 @@ proc golden::size::size {profile constants drawn folder args} {
     set results [golden::runner::run_all [lmap run $runs {dict filter $run key name folder deck expect}] \
         -jobs $jobs -label "size lowest output"]
     set lowest {}
+    set checks {}
     foreach run $runs {
         set deck [file join [file normalize [dict get $run folder]] deck.spice]
-        dict set lowest [dict get $run point] [read_lowest [dict get $results [dict get $run name]] $deck]
+        set point [dict get $run point]
+        lassign [read_lowest [dict get $results [dict get $run name]] $deck] low held
+        dict set lowest $point $low
+        dict set checks lowest_$point [golden::checks::compare lowest_$point $held $target \
+            [format "sink of an operating point at the lowest output %.4f V against lambda Ch V'imax, %s" $low $point] \
+            golden/decks/sink.spice -band {0.95 1.05}]
     }
     set drive [drive $constants $lowest]
+
+    # The pull-up drawn from the measured strips against the resistance
+    # at gate, which the OTA's output resistance lowers a little
+    variable budget_point
+    set figures [dict get $measured points $budget_point]
+    set index [lsearch -exact [dict get $figures levels] [dict get $figures level]]
+    set series [expr {[dict exists $drawn RP series] ? [drawn $drawn RP series] : 1}]
+    dict set checks pull_up [golden::checks::compare pull_up \
+        [expr {$series * ([dict get $resistor ends] + [dict get $resistor per_um] * [drawn $drawn RP l])}] \
+        [lindex [dict get $figures rg] $index] \
+        "pull-up of $series strips from the resistor run against the resistance at gate, $budget_point" \
+        golden/decks/resistor.spice -band {0.95 1.05}]
 
     # Rh against the least pole at gate
     set slowest [pick $poles pole least]
@@ -677,8 +706,6 @@ proc golden::size::size {profile constants drawn folder args} {
     dict set rh pole [dict get $poles $slowest pole]
 
     # Budget at its point
-    variable budget_point
-    set figures [dict get $measured points $budget_point]
     set gain [dict create a0max [dict get $figures a0max] cg [dict get $figures cg_at] \
         gate [dict get $figures gate] offset [dict get $figures offset]]
     set budget [budget $profile $constants $m1 $pair $ratio $gain $rh]
@@ -686,7 +713,7 @@ proc golden::size::size {profile constants drawn folder args} {
     set sizes [assemble $drawn $m1 $pair $rh [dict get $ratio units]]
     return [dict create sizes $sizes lambda [dict get $ratio lambda] m1 $m1 pair $pair rh $rh \
         resistor $resistor ratio $ratio sink $sink drive $drive budget $budget gain $measured \
-        origins [origins $drawn $m1 $pair $rh $ratio]]
+        checks $checks origins [origins $drawn $m1 $pair $rh $ratio]]
 }
 
 # Every size: the drawn ones and the five that the equations set

@@ -91,6 +91,25 @@ test m1-below-vss {a slope that needs a gate below vss stops the tool} -body {
 } -result {GOLDEN SIZE}
 
 # ----------------------------------------------------------------------------
+# Picks
+# ----------------------------------------------------------------------------
+test pick-orders {the least and greatest record are found in either order} -body {
+    set poles {ss_85 {pole 25e6} tt_27 {pole 30e6} ff_m40 {pole 38e6}}
+    set reversed {ff_m40 {pole 38e6} tt_27 {pole 30e6} ss_85 {pole 25e6}}
+    list [golden::size::pick $poles pole least] [golden::size::pick $reversed pole least] \
+        [golden::size::pick $poles pole greatest] [golden::size::pick $reversed pole greatest]
+} -result {ss_85 ss_85 ff_m40 ff_m40}
+
+test interpolate-inside {xi between two drain voltages} -body {
+    list [golden::size::interpolate {0.5 1.5 2.5} {0.2 0.25 0.3} 2.0] \
+        [golden::size::interpolate {0.5 1.5 2.5} {0.2 0.25 0.3} 3.0]
+} -result {0.275 0.3}
+
+test interpolate-garbled {a table of unequal lengths fails} -body {
+    refusal {golden::size::interpolate {0.5 1.5} {0.2 0.25 0.3} 1.0}
+} -result {GOLDEN SIZE}
+
+# ----------------------------------------------------------------------------
 # Drive margin
 # ----------------------------------------------------------------------------
 test drive-under {a margin just under 0.3 V fails} -body {
@@ -116,14 +135,26 @@ test drive-none {no lowest output fails} -body {
     refusal {golden::size::drive $constants {}}
 } -result {GOLDEN SIZE}
 
+set held {held_1 40e-6 held_2 41e-6 held_3 42e-6}
 test lowest-orders {the highest lowest output of a run binds, either order} -body {
-    list [golden::size::read_lowest {low_1 0.3 low_2 0.5 low_3 0.4} deck] \
-        [golden::size::read_lowest {low_1 0.5 low_2 0.3 low_3 0.4} deck]
-} -result {0.5 0.5}
+    list [golden::size::read_lowest [dict merge {low_1 0.3 low_2 0.5 low_3 0.4} $held] deck] \
+        [golden::size::read_lowest [dict merge {low_1 0.5 low_2 0.3 low_3 0.4} $held] deck]
+} -result {{0.5 4.1e-5} {0.5 4e-5}}
 
 test lowest-missing {a missing lowest output fails} -body {
-    refusal {golden::size::read_lowest {low_1 0.3 low_3 0.4} deck}
+    refusal {golden::size::read_lowest [dict merge {low_1 0.3 low_3 0.4} $held] deck}
 } -result {GOLDEN GAIN}
+
+test lowest-missing-held {a missing operating point at the lowest output fails} -body {
+    refusal {golden::size::read_lowest {low_1 0.3 low_2 0.5 low_3 0.4 held_1 40e-6 held_3 42e-6} deck}
+} -result {GOLDEN GAIN}
+
+test lowest-steps {the sweep ends at the full-slope gate and reads the crossing at the mirror current} -body {
+    set steps [golden::size::lowest_steps {0.5} 1.68 4.3e-5]
+    list [string match "*dc vforce 0 1.68 0.005*" $steps] \
+        [string match "*meas dc low_1 when sink=4.3e-5 cross=last*" $steps] \
+        [string match "*if top < 4.3e-5*let low_1 = 1.68*" $steps]
+} -result {1 1 1}
 
 # ----------------------------------------------------------------------------
 # lambda

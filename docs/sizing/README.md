@@ -1,10 +1,9 @@
-# Hand-sizing runs
+# Sizing study runs
 
-These files give the simulated figures quoted in the sizing note that `bin/golden` does not make. None of them runs in CI.
+These files give the operating-point figures quoted in the sizing note that `bin/golden` does not make. None of them runs in CI.
 
 | File | Run | Gives |
 |---|---|---|
-| `m1_drive.spice`, `rh.spice` | `ngspice -b DECK` from this folder, with `set ngbehavior=hsa` in a `.spiceinit` as the kit asks | M1's full-slope gate voltage and the resistance of Rh at tt |
 | `operating.tcl`, `operating.spice` | `tclsh docs/sizing/operating.tcl scan` or `margins` from the repository root, after `make` | the temperature scan of the operating point and the saturation margins of every transistor (sizing note, Section 8) |
 
-The operating-point script reads the schematic netlist `build/spectroscopy/spectroscopy.spice`, takes the model files of each corner point as the sign-off does, and prints its table in Markdown. Each run has its own folder under `build/spectroscopy/operating/` and one thread.
+The operating-point script reads the schematic netlist `build/spectroscopy/spectroscopy.spice`, takes the model files of each corner point as the sign-off does, and prints its table in Markdown. Each run has its own folder under `build/spectroscopy/operating/` and one thread. M1's full-slope gate voltage and the resistance of the poly strips, which earlier hand runs gave, now come from `bin/golden constants` and `bin/golden size`.
