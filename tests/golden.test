@@ -125,7 +125,7 @@ test golden-size-no-constants {size before the constants names the missing file 
     fresh
 } -body {
     set result [golden size -build $work [file join $root profiles spectroscopy.profile]]
-    list [lindex $result 0] [string match "*cannot read*constants.tcl" [lindex $result 1]] \
+    list [lindex $result 0] [string match "*constants.tcl; run make first" [lindex $result 1]] \
         [glob -nocomplain -directory $work *]
 } -result {1 1 {}}
 
