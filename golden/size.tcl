@@ -18,9 +18,8 @@ namespace eval golden::size {
     variable drive_points  {ss_m40 ss_85}
     variable sink_factor   1.3
 
-    # Input pair floor, per pair and for the channel
+    # Offset sigma floor of the input pair
     variable pair_sigma    3.5e-3
-    variable channel_sigma 4e-3
 
     # Allotment of the error row
     variable allot_total    0.033
@@ -32,13 +31,9 @@ namespace eval golden::size {
 
     # Strip lengths of the resistor run, in um
     variable strips {short 2 long 20}
-    variable strip_model res_high_po_0p35
 
     # Budget terms are estimated at this point
     variable budget_point tt_27
-
-    # Devices whose size the equations set
-    variable sized {M1 MG MI1 MI2 RH}
 
     # Gate sweep step of the lowest-output run, V
     variable sweep_step 0.005
@@ -596,12 +591,9 @@ proc golden::size::netlist {sizes lambda folder name} {
     set home [file normalize [file join $folder xschem-home]]
     file mkdir [file join $home .xschem]
     set rcfile [file join $::env(PDK_ROOT) sky130A libs.tech xschem xschemrc]
-    set saved [expr {[info exists ::env(HOME)] ? $::env(HOME) : ""}]
-    set ::env(HOME) $home
-    set status [catch {exec sh -c {cd "$1" && exec xschem -n -s -q -x --rcfile "$2" \
+    set status [catch {exec env HOME=$home sh -c {cd "$1" && exec xschem -n -s -q -x --rcfile "$2" \
         --tcl 'set undo_type memory; set top_is_subckt 1' -o . -N "$3.spice" "$3.sch"} \
         sh [file normalize $folder] $rcfile $name </dev/null 2>@1} message]
-    set ::env(HOME) $saved
     set netlist [file join [file normalize $folder] $name.spice]
     set found 0
     if {[file readable $netlist]} {
@@ -620,7 +612,6 @@ proc golden::size::netlist {sizes lambda folder name} {
 # ------------------------------------------------------------------
 
 proc golden::size::size {profile constants drawn folder args} {
-    variable sized
     set jobs [golden::runner::cores]
     foreach {option value} $args {
         switch -- $option {
@@ -646,6 +637,7 @@ proc golden::size::size {profile constants drawn folder args} {
     set deck [file join [file normalize $folder] resistor deck.spice]
     set resistor [strip [golden::gain::single [dict get $results resistor] short $deck] \
         [golden::gain::single [dict get $results resistor] long $deck]]
+    # The strip's length does not depend on the pole, which comes later
     set rh [rh $profile $resistor 1.0]
 
     # Draft with Mg at one unit, measured without it
