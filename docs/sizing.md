@@ -152,7 +152,7 @@ The Rh term is -32.97 mV in the triangular limiting case and -0.17 mV for the pr
 
 ## 10 Results
 
-The table below gives the worst figures over the nine corner points and the 40-sample mismatch run at tt, for the first cut (extracted, 2-core CI run of 2026-12-22), for the hand-sized channel of commit 952fb36 (RC extraction, 2-core `.ci/run` of 2026-12-23) and for the sized channel of this note (RC extraction, `signoff run signoff/spectroscopy.toml --only spec` on 2026-12-23 on the layout that `make` built from these sizes).
+The table below gives the worst figures over the nine corner points and the 40-sample mismatch run at tt, for the first cut (extracted, 2-core CI run of 2026-12-22), for the hand-sized channel of commit 952fb36 (RC extraction, 2-core `.ci/run` of 2026-12-23) and for the sized channel of this note (RC extraction, `signoff run signoff/spectroscopy.toml --only spec` on 2026-12-23 on the layout that `make` built from these sizes). The 8-core `.ci/run` of commit a10e4b1 on a clean clone read the same figures to the last digit.
 
 | Row | First cut | Hand-sized, 952fb36 | Sized |
 |---|---|---|---|
