@@ -27,7 +27,7 @@ The table below lists the device figures that the sizing uses. They come from `b
 
 M1 is four pfet_g5v0d10v5 units of 0.42 um by 0.5 um at the kit's minimum length (DR-1). Eq. 1, solved for the gate with mu Cox taken as mu x Cox (DR-5), gives VDD - VT - sqrt(2 Ch V'imax L / (mu Cox W)) = 3.3 - 0.815 - 0.327 = 2.158 V, against 2.175 V in the drive run. Eq. 2, the limiting case Vg,min = 0, asks for only 0.029 um of width at this length, so the four units (1.68 um) are far above the paper's smallest M1.
 
-At the worst binding point (ss, 3.0 V) the full-slope gate must stay at least 0.3 V above the OTA's lowest output (DR-2). The sizing sweeps `gate` downward with Mg removed and the input 0.5 V above `sense`, and takes the lowest output as the lowest gate at which the OTA still sinks the mirror's full-slope current, lambda Ch V'imax = 43.1 uA. An operating point at that gate reads the same current within 0.1 %. The table below gives the result, the lowest output being the highest over inputs of 0.5 V, 1.5 V and 2.5 V.
+At the worst binding point (ss, 3.0 V) the full-slope gate must stay at least 0.3 V above the OTA's lowest output (DR-2). The sizing sweeps `gate` from 0 V up to the full-slope gate with Mg removed and the input 0.5 V above `sense`, and takes the lowest output as the lowest gate at which the OTA still sinks the mirror's full-slope current, lambda Ch V'imax = 43.1 uA. An operating point at that gate reads the same current within 0.1 %. The table below gives the result, the lowest output being the highest over inputs of 0.5 V, 1.5 V and 2.5 V.
 
 | Point | Full-slope gate (V) | Lowest output (V) | Margin (V) |
 |---|---|---|---|
