@@ -86,7 +86,6 @@ signoff: all
 
 test: all
 	$(MAKE) own-tests
-	$(MAKE) gain
 	signoff run signoff/$(NAME).toml
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending

@@ -667,7 +667,7 @@ proc golden::size::size {profile constants drawn folder args} {
     set results [golden::runner::run_all [lmap run $runs {dict filter $run key name folder deck expect}] \
         -jobs $jobs -label "size lowest output"]
     set lowest {}
-    set checks {}
+    set checks [dict get $measured checks]
     foreach run $runs {
         set deck [file join [file normalize [dict get $run folder]] deck.spice]
         set point [dict get $run point]

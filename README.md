@@ -9,7 +9,7 @@ The two commands below are run from the repository root.
 | Command | What it does |
 |---|---|
 | `make` | measures the process constants, sizes the channel and writes its error budget, then builds its xschem schematic and netlist, layout (GDS) and LEF under `build/spectroscopy/` |
-| `make test` | builds, runs the project's own tests and `bin/golden gain`, runs `signoff run signoff/spectroscopy.toml` once and prints `signoff/pending` |
+| `make test` | builds, runs the project's own tests, runs `signoff run signoff/spectroscopy.toml` once and prints `signoff/pending` |
 
 ## 2 Sign-off
 
@@ -39,10 +39,10 @@ The build and the tests need the tools below, all found on the PATH, and the sky
 |---|---|
 | `bin/golden constants PROFILE` | measures mu Cox, VT, Cox, eta, xi and Avt of the profile's devices and the M1 drive data, and writes `build/NAME/constants.tcl` with the deck of each value |
 | `bin/golden size PROFILE` | sizes M1 (Eq. 1, with Eq. 2 beside it), checks its drive margin of 0.3 V over the OTA's lowest output at ss, 3.0 V, -40 C and 85 C, sizes lambda from C.5 to C.7 with A0,max and Cg measured on a draft netlist with Mg removed, checks the C.9 bound and the sink rule, sizes the input pair from the sigma floor and the offset-coupling trade, and Rh from Eqs. 17 and 18. It writes `build/NAME/sizes.tcl` with the equation behind each size, and `budget.md` and `budget.csv`, the ten-term error budget with its allotment |
-| `bin/golden gain PROFILE` | measures A0,max (the 10 Hz gain from the input to `gate` with Mg removed, at a gate held 1 V below vdd), Cg at `gate` with and without the poly edge capacitance, and the OTA's sink current at the full-slope gate voltage, at the nine corner points, and writes `build/NAME/gain.tcl` (`make gain`) |
+| `bin/golden gain PROFILE` | measures A0,max (the 10 Hz gain from the input to `gate` with Mg removed, at a gate held 1 V below vdd), Cg at `gate` with and without the poly edge capacitance, and the OTA's sink current at the full-slope gate voltage, at the nine corner points, and writes `build/NAME/gain.tcl` (`make gain`). The size command runs the same measurement on its draft netlist |
 | `bin/golden --help` | prints the usage |
 
-A profile that is missing a key, has an unknown key, a value that is not a number or a value out of range is refused with its file, line and key, and nothing is written. Each ngspice run has its own folder under `build/NAME/constants/` and one thread, and a failed run, a figure that did not print or an unparsed line stops the tool with the deck's name. Every kind of constant is compared at one point with a hand calculation or a second simulation, and a comparison outside its band (a ratio of 0.7 to 1.4, or 0.95 to 1.05 for the M1 drive current) stops the tool unless it stands in `golden/misses`. The gain command compares its AC gain with a DC secant between two held gate voltages (0.95 to 1.05), its Cg with the one given by the gain's pole and the resistance at `gate`, and its sink current with the tail current that the mirror ratio gives (0.7 to 1.4 each). The size command compares the lowest output found by its gate sweep with an operating point at that gate, and the pull-up built from its measured strip resistance with the resistance at `gate` (0.95 to 1.05 each). It stops with an error when A0,max reaches the C.9 bound, and fails when the sink rule, the drive margin or the budget's allotment is missed.
+A profile that is missing a key, has an unknown key, a value that is not a number or a value out of range is refused with its file, line and key, and nothing is written. Each ngspice run has its own folder under `build/NAME/constants/` and one thread, and a failed run, a figure that did not print or an unparsed line stops the tool with the deck's name. Every kind of constant is compared at one point with a hand calculation or a second simulation, and a comparison outside its band (a ratio of 0.7 to 1.4, or 0.95 to 1.05 for the M1 drive current) stops the tool unless it stands in `golden/misses`. The gain command compares its AC gain with a DC secant between two held gate voltages (0.95 to 1.05), its Cg with the one given by the gain's pole and the resistance at `gate`, and its sink current with the tail current that the mirror ratio gives (0.7 to 1.4 each). The size command reports the gain command's three comparisons for its draft netlist, and compares the lowest output found by its gate sweep with an operating point at that gate, and the pull-up built from its measured strip resistance with the resistance at `gate` (0.95 to 1.05 each). It stops with an error when A0,max reaches the C.9 bound, and fails when the sink rule, the drive margin or the budget's allotment is missed.
 
 ## 5 Repository
 
