@@ -12,10 +12,10 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 # xschem needs a .xschem folder in HOME, which is empty in CI
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all constants sizes gain schematic layout test own-tests signoff clean
+.PHONY: all constants sizes gain schematic picture benches layout test own-tests signoff clean
 .DELETE_ON_ERROR:
 
-all: $(BUILD)/constants.tcl $(BUILD)/sizes.tcl $(BUILD)/$(NAME).spice $(BUILD)/$(NAME).gds $(BUILD)/$(NAME).lef
+all: $(BUILD)/constants.tcl $(BUILD)/sizes.tcl $(BUILD)/$(NAME).spice $(BUILD)/$(NAME).gds $(BUILD)/$(NAME).lef benches
 
 # ------------------------------------------------------------------
 # Process constants
@@ -29,28 +29,49 @@ $(BUILD)/constants.tcl: profiles/$(NAME).profile bin/golden $(wildcard $(CONSTAN
 constants: $(BUILD)/constants.tcl
 
 # ------------------------------------------------------------------
-# Sizes, budget and schematic
+# Sizes, budget and views
 # ------------------------------------------------------------------
 
-# The sizing runs its own draft schematic through xschem, so it needs
-# the same HOME folder as the netlist below.
-$(BUILD)/sizes.tcl $(BUILD)/budget.md $(BUILD)/budget.csv &: $(BUILD)/constants.tcl \
-        profiles/$(NAME).profile profiles/$(NAME).drawn.tcl bin/golden golden/channel.tcl \
-        xschem/make_channel.tcl $(wildcard golden/*.tcl golden/decks/*.spice)
+# bin/golden size fills the drawing xschem/channel.sch with the sizes
+# into NAME.sch, writes the symbol NAME.sym, and netlists NAME.sch with
+# xschem, for its draft and for the final sizes alike.
+$(BUILD)/sizes.tcl $(BUILD)/budget.md $(BUILD)/budget.csv \
+$(BUILD)/$(NAME).sch $(BUILD)/$(NAME).sym $(BUILD)/$(NAME).spice &: $(BUILD)/constants.tcl \
+        profiles/$(NAME).profile profiles/$(NAME).drawn.tcl bin/golden \
+        xschem/channel.sch $(filter-out golden/channel.tcl,$(wildcard golden/*.tcl)) $(wildcard golden/decks/*.spice)
 	tclsh bin/golden size profiles/$(NAME).profile
+	grep -q '^\.subckt $(NAME) vdd vss in out rst ibias$$' $(BUILD)/$(NAME).spice
 
 sizes: $(BUILD)/sizes.tcl
 
-$(BUILD)/$(NAME).sch: $(BUILD)/sizes.tcl golden/channel.tcl xschem/make_channel.tcl
-	tclsh xschem/make_channel.tcl $(BUILD)/sizes.tcl $@
-
-$(BUILD)/$(NAME).spice: $(BUILD)/$(NAME).sch
-	mkdir -p $(XSCHEM_HOME)/.xschem
-	cd $(BUILD) && HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	    --tcl 'set undo_type memory; set top_is_subckt 1' -o . -N $(NAME).spice $(NAME).sch
-	grep -q '^\.subckt $(NAME) ' $@
-
 schematic: $(BUILD)/$(NAME).spice
+
+# PNG of the filled schematic for docs/, exported by xschem under a
+# virtual display (xvfb-run). Not part of all.
+docs/$(NAME)_schematic.png: $(BUILD)/$(NAME).sch
+	mkdir -p $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) xvfb-run -a xschem -q --rcfile $(XSCHEMRC) \
+	    --tcl 'set undo_type memory; set dark_colorscheme 0' \
+	    --command 'xschem zoom_full; xschem print png $(CURDIR)/$@ 2600 1000; exit' \
+	    $(CURDIR)/$(BUILD)/$(NAME).sch < /dev/null
+	test -s $@
+
+picture: docs/$(NAME)_schematic.png
+
+# ------------------------------------------------------------------
+# Sign-off decks, netlisted from the testbench drawings
+# ------------------------------------------------------------------
+
+# The testbenches place the committed symbol xschem/NAME.sym, so the
+# decks do not depend on the build; signoff's rebuilt check holds the
+# committed decks and views equal to these.
+BENCHES := pulse droop
+
+build/benches/%.spice: xschem/tb_%.sch xschem/$(NAME).sym xschem/$(NAME).sch xschem/xschemrc \
+        bin/golden golden/views.tcl
+	tclsh bin/golden bench $< $@
+
+benches: $(addprefix build/benches/,$(addsuffix .spice,$(BENCHES)))
 
 # ------------------------------------------------------------------
 # OTA gain, mirror gate capacitance and sink current

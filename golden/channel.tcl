@@ -2,6 +2,9 @@
 # channel.tcl -- device list and wiring of the PDH channel
 # ------------------------------------------------------------------
 
+# The layout generator's own list. The schematic is drawn apart, in
+# xschem/channel.sch, and LVS compares the two.
+
 # Terminals are drain gate source body for transistors, the two ends
 # and the body for resistors, top and bottom plate for Ch.
 

@@ -4,7 +4,7 @@
 
 package require Tcl 8.6
 
-foreach source {runner checks netlist constants gain} {
+foreach source {runner checks netlist constants gain views} {
     if {[info commands ::golden::${source}::*] eq ""} {
         source [file join [file dirname [file normalize [info script]]] $source.tcl]
     }
@@ -577,34 +577,13 @@ proc golden::size::read_lowest {figures deck} {
     return [list [lindex $values $best] [lindex $sinks $best]]
 }
 
-# Draft netlist of the channel from the sizes, through the schematic
-# generator and xschem, in a folder of its own
+# Draft netlist of the channel from the sizes: the drawing filled with
+# them and netlisted by xschem, in a folder of its own
 proc golden::size::netlist {sizes lambda folder name} {
-    variable root
     file mkdir $folder
     set draft [file join $folder draft.tcl]
     write_sizes $sizes $lambda {} $draft "the draft sizes of bin/golden size"
-    set schematic [file join $folder $name.sch]
-    if {[catch {exec tclsh [file join $root xschem make_channel.tcl] $draft $schematic 2>@1} message]} {
-        refuse "schematic generator failed: $message"
-    }
-    set home [file normalize [file join $folder xschem-home]]
-    file mkdir [file join $home .xschem]
-    set rcfile [file join $::env(PDK_ROOT) sky130A libs.tech xschem xschemrc]
-    set status [catch {exec env HOME=$home sh -c {cd "$1" && exec xschem -n -s -q -x --rcfile "$2" \
-        --tcl 'set undo_type memory; set top_is_subckt 1' -o . -N "$3.spice" "$3.sch"} \
-        sh [file normalize $folder] $rcfile $name </dev/null 2>@1} message]
-    set netlist [file join [file normalize $folder] $name.spice]
-    set found 0
-    if {[file readable $netlist]} {
-        set channel [open $netlist]
-        set found [regexp -line "^\\.subckt $name " [read $channel]]
-        close $channel
-    }
-    if {!$found} {
-        refuse "xschem wrote no subcircuit $name into $netlist: $message"
-    }
-    return $netlist
+    return [golden::views::build $sizes $folder $name "the draft sizes in draft.tcl"]
 }
 
 # ------------------------------------------------------------------
