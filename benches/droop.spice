@@ -1,7 +1,15 @@
 Droop bench for the spectroscopy channel
-* ============================================================================
-* droop.spice  two held levels, 100 us hold each
-* ============================================================================
+* Netlist of xschem/tb_droop.sch, written by xschem through bin/golden bench. Do not edit.
+**.subckt tb_droop
+Vsupply vdd vss {vdd}
+Vground vss 0 0
+Ibias vdd ibias 10u
+Bin in vss V = {base + (peak1-base)*shape(time-first) + (peak2-base)*shape(time-first-slot)} m=1
+Vrst rst vss pwl(0 {vdd} {start_reset+width} {vdd} {start_reset+width+edge} 0 {first+late} 0 {first+late+edge} {vdd} {first+late+width}
++ {vdd} {first+late+width+edge} 0)
+xdut vdd vss in out rst ibias spectroscopy
+Cload out vss 1p m=1
+**** begin user architecture code
 
 .param vdd=3.3
 
@@ -31,30 +39,7 @@ Droop bench for the spectroscopy channel
 
 .func shape(x) {(max(x,0)/tau)**2*exp(-max(x,0)/tau)/(4*exp(-2))}
 
-* ----------------------------------------------------------------------------
-* Supplies and stimulus
-* ----------------------------------------------------------------------------
-Vground  vss    0      0
-Vsupply  vdd    vss    {vdd}
-Ibias    vdd    ibias  10u
 
-Bin      in     vss    V = {base + (peak1-base)*shape(time-first) + (peak2-base)*shape(time-first-slot)}
-
-* Reset is held from the start, so the operating point begins with an empty
-* hold capacitor. With reset low, only pA leakage would define the hold node.
-Vrst     rst    vss    pwl(0 {vdd}
-+   {start_reset+width}    {vdd}  {start_reset+width+edge}    0
-+   {first+late}           0  {first+late+edge}           {vdd}  {first+late+width}           {vdd}  {first+late+width+edge}           0)
-
-* ----------------------------------------------------------------------------
-* Device under test
-* ----------------------------------------------------------------------------
-xdut     vdd vss in out rst ibias  spectroscopy
-Cload    out    vss    1p
-
-* ----------------------------------------------------------------------------
-* Measurements
-* ----------------------------------------------------------------------------
 .control
 set num_threads=1
 set numdgt=10
@@ -101,4 +86,10 @@ print droop
 print droop_0v5
 print droop_2v5
 .endc
+
+**** end user architecture code
+**.ends
+
+* The subcircuit spectroscopy is left out: the sign-off supplies the netlist under test.
+
 .end

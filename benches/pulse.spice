@@ -1,7 +1,22 @@
 Pulse bench for the spectroscopy channel
-* ============================================================================
-* pulse.spice  falling-order CR-RC2 pulse train with reset
-* ============================================================================
+* Netlist of xschem/tb_pulse.sch, written by xschem through bin/golden bench. Do not edit.
+**.subckt tb_pulse
+Vsupply vdd vss {vdd}
+Vground vss 0 0
+Ibias vdd ibias 10u
+Bin in vss V = {base + (peak1-base)*shape(time-first) + (peak2-base)*shape(time-first-slot) + (peak3-base)*shape(time-first-2*slot) + (peak4-base)*shape(time-first-3*slot) + (peak5-base)*shape(time-first-4*slot)}
++ m=1
+Vrst rst vss pwl(0 {vdd} {start_reset+width} {vdd} {start_reset+width+edge} 0 {first+late} 0 {first+late+edge} {vdd} {first+late+width}
++ {vdd} {first+late+width+edge} 0 {first+slot+late} 0 {first+slot+late+edge} {vdd} {first+slot+late+width} {vdd} {first+slot+late+width+edge}
++ 0 {first+2*slot+late} 0 {first+2*slot+late+edge} {vdd} {first+2*slot+late+width} {vdd} {first+2*slot+late+width+edge} 0 {first+3*slot+late}
++ 0 {first+3*slot+late+edge} {vdd} {first+3*slot+late+width} {vdd} {first+3*slot+late+width+edge} 0 {first+4*slot+late} 0 {first+4*slot+late+edge}
++ {vdd} {first+4*slot+late+width} {vdd} {first+4*slot+late+width+edge} 0)
+Vmark mark vss pwl(0 0 {first+peaking} 0 {first+slot+peaking} 0 {first+2*slot+peaking} 0 {first+3*slot+peaking} 0 {first+4*slot+peaking}
++ 0 {first+5*slot} 0)
+Rmark mark vss 1k m=1
+xdut vdd vss in out rst ibias spectroscopy
+Cload out vss 1p m=1
+**** begin user architecture code
 
 .param vdd=3.3
 
@@ -30,44 +45,7 @@ Pulse bench for the spectroscopy channel
 * unit-height CR-RC2 shape, peak at x = 2*tau
 .func shape(x) {(max(x,0)/tau)**2*exp(-max(x,0)/tau)/(4*exp(-2))}
 
-* ----------------------------------------------------------------------------
-* Supplies and stimulus
-* ----------------------------------------------------------------------------
-Vground  vss    0      0
-Vsupply  vdd    vss    {vdd}
-Ibias    vdd    ibias  10u
 
-Bin      in     vss    V = {base + (peak1-base)*shape(time-first)
-+                           + (peak2-base)*shape(time-first-slot)
-+                           + (peak3-base)*shape(time-first-2*slot)
-+                           + (peak4-base)*shape(time-first-3*slot)
-+                           + (peak5-base)*shape(time-first-4*slot)}
-
-* Reset is held from the start, so the operating point begins with an empty
-* hold capacitor. With reset low, only pA leakage would define the hold node.
-Vrst     rst    vss    pwl(0 {vdd}
-+   {start_reset+width}    {vdd}  {start_reset+width+edge}    0
-+   {first+late}           0  {first+late+edge}           {vdd}  {first+late+width}           {vdd}  {first+late+width+edge}           0
-+   {first+slot+late}      0  {first+slot+late+edge}      {vdd}  {first+slot+late+width}      {vdd}  {first+slot+late+width+edge}      0
-+   {first+2*slot+late}    0  {first+2*slot+late+edge}    {vdd}  {first+2*slot+late+width}    {vdd}  {first+2*slot+late+width+edge}    0
-+   {first+3*slot+late}    0  {first+3*slot+late+edge}    {vdd}  {first+3*slot+late+width}    {vdd}  {first+3*slot+late+width+edge}    0
-+   {first+4*slot+late}    0  {first+4*slot+late+edge}    {vdd}  {first+4*slot+late+width}    {vdd}  {first+4*slot+late+width+edge}    0)
-
-* The marker only adds breakpoints at the input peaks. Without them the 5 ns
-* step can land either side of a peak and a fast detector overshoots by 10 uV.
-Vmark    mark   vss    pwl(0 0  {first+peaking} 0  {first+slot+peaking} 0  {first+2*slot+peaking} 0
-+                           {first+3*slot+peaking} 0  {first+4*slot+peaking} 0  {first+5*slot} 0)
-Rmark    mark   vss    1k
-
-* ----------------------------------------------------------------------------
-* Device under test
-* ----------------------------------------------------------------------------
-xdut     vdd vss in out rst ibias  spectroscopy
-Cload    out    vss    1p
-
-* ----------------------------------------------------------------------------
-* Measurements
-* ----------------------------------------------------------------------------
 .control
 set num_threads=1
 set numdgt=10
@@ -167,4 +145,10 @@ else
   echo "out_gain_min undefined, held values within 1 mV of each other"
 end
 .endc
+
+**** end user architecture code
+**.ends
+
+* The subcircuit spectroscopy is left out: the sign-off supplies the netlist under test.
+
 .end

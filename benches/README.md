@@ -2,7 +2,7 @@
 
 ## 1. Overview
 
-Two ngspice decks measure the `spectroscopy` peak-detect-and-hold channel. The pulse bench (`pulse.spice`) drives one train of five shaped pulses and reports the held error, overshoot, linearity, supply current and readout gain. The droop bench (`droop.spice`) holds two levels for 100 us each and reports the droop rate. A third bench (`edge.tcl`) runs the pulse bench again with the edge capacitance of the poly resistors added (Section 5). Both decks instantiate the channel as `xdut vdd vss in out rst ibias spectroscopy`, take the supply from the parameter `vdd` (3.3 V by default, replaced by the sign-off corner) and print every figure as `name = number`. The hold node is probed as `v(xdut.hold)`.
+Two ngspice decks measure the `spectroscopy` peak-detect-and-hold channel. The pulse bench (`pulse.spice`) drives one train of five shaped pulses and reports the held error, overshoot, linearity, supply current and readout gain. The droop bench (`droop.spice`) holds two levels for 100 us each and reports the droop rate. A third bench (`edge.tcl`) runs the pulse bench again with the edge capacitance of the poly resistors added (Section 5). The two decks are netlists of the testbench drawings `xschem/tb_pulse.sch` and `xschem/tb_droop.sch`, written by `bin/golden bench` (`make benches`) and committed here, and the `[[rebuilt]]` entries of the sign-off configuration hold them equal to the ones that `make` builds; a change goes into the drawing, never into the deck. The drawings place the channel's symbol `xschem/spectroscopy.sym` with its load and sources, and carry the parameters and the measurements in two code blocks. Both decks instantiate the channel as `xdut vdd vss in out rst ibias spectroscopy`, take the supply from the parameter `vdd` (3.3 V by default, replaced by the sign-off corner) and print every figure as `name = number`. The hold node is probed as `v(xdut.hold)`.
 
 ## 2. Common conditions
 
