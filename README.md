@@ -8,7 +8,7 @@ The two commands below are run from the repository root.
 
 | Command | What it does |
 |---|---|
-| `make` | measures the process constants, sizes the channel and writes its error budget, then builds its xschem schematic and netlist, layout (GDS) and LEF under `build/spectroscopy/` |
+| `make` | measures the process constants, sizes the channel and writes its error budget, fills the drawn xschem schematic with the sizes and writes its symbol and netlist, builds the layout (GDS) and LEF under `build/spectroscopy/`, and netlists the two testbench drawings into the sign-off decks under `build/benches/` |
 | `make test` | builds, runs the project's own tests, runs `signoff run signoff/spectroscopy.toml` once and prints `signoff/pending` |
 
 ## 2 Sign-off
@@ -23,7 +23,8 @@ The build and the tests need the tools below, all found on the PATH, and the sky
 |---|---|
 | signoff | DRC, LVS, extraction, the benches over corners and mismatch, and the planted faults |
 | ngspice | benches, the own tests and the sizing tool's runs |
-| xschem | the channel schematic and its netlist |
+| xschem | the channel schematic, its symbol and netlist, and the testbench decks |
+| xvfb-run (Debian's xvfb) | the schematic's PNG (`make picture`, outside CI) |
 | Magic | layout generator, LEF |
 | netgen, KLayout | LVS and DRC, called by `signoff` |
 | tclsh 8.6 with tcllib | the generators and the tests |
@@ -33,29 +34,48 @@ The build and the tests need the tools below, all found on the PATH, and the sky
 
 ## 4 Sizing tool
 
-`bin/golden` is the sizing tool, a tclsh script. It reads a channel profile (`profiles/spectroscopy.profile`) and the drawn sizes beside it (`profiles/spectroscopy.drawn.tcl`, the OTA, bias, pull-up, reset and readout devices), measures the process constants of the channel's devices in ngspice, and sizes M1, Mg, the input pair and Rh from the equations of the classical-configuration paper. The schematic and layout generators read the sizes that it writes.
+`bin/golden` is the sizing tool, a tclsh script. It reads a channel profile (`profiles/spectroscopy.profile`) and the drawn sizes beside it (`profiles/spectroscopy.drawn.tcl`, the OTA, bias, pull-up, reset and readout devices), measures the process constants of the channel's devices in ngspice, and sizes M1, Mg, the input pair and Rh from the equations of the classical-configuration paper. The schematic filler and the layout generator read the sizes that it writes.
 
 | Command | What it does |
 |---|---|
 | `bin/golden constants PROFILE` | measures mu Cox, VT, Cox, eta, xi and Avt of the profile's devices and the M1 drive data, and writes `build/NAME/constants.tcl` with the deck of each value |
-| `bin/golden size PROFILE` | sizes M1 (Eq. 1, with Eq. 2 beside it), checks its drive margin of 0.3 V over the OTA's lowest output at ss, 3.0 V, -40 C and 85 C, sizes lambda from C.5 to C.7 with A0,max and Cg measured on a draft netlist with Mg removed, checks the C.9 bound and the sink rule, sizes the input pair from the sigma floor and the offset-coupling trade, and Rh from Eqs. 17 and 18. It writes `build/NAME/sizes.tcl` with the equation behind each size, and `budget.md` and `budget.csv`, the ten-term error budget with its allotment |
+| `bin/golden size PROFILE` | sizes M1 (Eq. 1, with Eq. 2 beside it), checks its drive margin of 0.3 V over the OTA's lowest output at ss, 3.0 V, -40 C and 85 C, sizes lambda from C.5 to C.7 with A0,max and Cg measured on a draft netlist with Mg removed, checks the C.9 bound and the sink rule, sizes the input pair from the sigma floor and the offset-coupling trade, and Rh from Eqs. 17 and 18. It writes `build/NAME/sizes.tcl` with the equation behind each size, `budget.md` and `budget.csv`, the ten-term error budget with its allotment, and the channel's views as `bin/golden views` does |
 | `bin/golden gain PROFILE` | measures A0,max (the 10 Hz gain from the input to `gate` with Mg removed, at a gate held 1 V below vdd), Cg at `gate` with and without the poly edge capacitance, and the OTA's sink current at the full-slope gate voltage, at the nine corner points, and writes `build/NAME/gain.tcl` (`make gain`). The size command runs the same measurement on its draft netlist |
+| `bin/golden views SIZES FOLDER NAME` | fills the drawing `xschem/channel.sch` with the sizes of a sizes file and writes `FOLDER/NAME.sch`, the symbol `NAME.sym` and the xschem netlist `NAME.spice`. A device of the drawing with no size, a size with no device in the drawing, or a size that is not a number fails, and nothing is written |
+| `bin/golden bench TESTBENCH DECK` | netlists a testbench drawing with xschem into a sign-off deck: the drawing's first text is the title line, and the subcircuits of the cells that it places are left out, since `signoff` supplies the netlist under test |
 | `bin/golden --help` | prints the usage |
 
 A profile that is missing a key, has an unknown key, a value that is not a number or a value out of range is refused with its file, line and key, and nothing is written. Each ngspice run has its own folder under `build/NAME/constants/` and one thread, and a failed run, a figure that did not print or an unparsed line stops the tool with the deck's name. Every kind of constant is compared at one point with a hand calculation or a second simulation, and a comparison outside its band (a ratio of 0.7 to 1.4, or 0.95 to 1.05 for the M1 drive current) stops the tool unless it stands in `golden/misses`. The gain command compares its AC gain with a DC secant between two held gate voltages (0.95 to 1.05), its Cg with the one given by the gain's pole and the resistance at `gate`, and its sink current with the tail current that the mirror ratio gives (0.7 to 1.4 each). The size command reports the gain command's three comparisons for its draft netlist, and compares the lowest output found by its gate sweep with an operating point at that gate, and the pull-up built from its measured strip resistance with the resistance at `gate` (0.95 to 1.05 each). It stops with an error when A0,max reaches the C.9 bound, and fails when the sink rule, the drive margin or the budget's allotment is missed.
 
-## 5 Repository
+## 5 Views
+
+Each channel comes with the views below. The drawing and the testbenches are the sources; the other views are generated and committed copies, each with the command that made it in its first lines, and a `[[rebuilt]]` entry of `signoff/spectroscopy.toml` holds each copy equal to the one that `make` builds.
+
+| View | Where | Made by |
+|---|---|---|
+| Channel drawing, with placeholder sizes | `xschem/channel.sch` | drawn once in xschem's file format: signal flow from `in` to `out`, wires for local nets and labels for ports, supplies, bias lines and the feedback net `sense` |
+| Filled schematic | `build/NAME/NAME.sch`, committed as `xschem/spectroscopy.sch` | `bin/golden size` (or `bin/golden views`), from the drawing and `build/NAME/sizes.tcl` |
+| Symbol, ports in the order `vdd vss in out rst ibias` | `build/NAME/NAME.sym`, committed as `xschem/spectroscopy.sym` | the same command, from the drawing's ports |
+| Netlist of the filled schematic | `build/NAME/NAME.spice` | xschem, through the same command; this is the schematic that `signoff` compares with the layout in LVS |
+| Layout and LEF | `build/NAME/NAME.gds`, `NAME.lef`, committed as `lef/spectroscopy.lef` | `layout/channel.tcl` in Magic, from `golden/channel.tcl` and the sizes |
+| Pulse and droop testbenches, placing the symbol | `xschem/tb_pulse.sch`, `xschem/tb_droop.sch` | drawn in xschem's file format |
+| Sign-off decks | `build/benches/pulse.spice`, `droop.spice`, committed as `benches/pulse.spice`, `droop.spice` | `bin/golden bench` (`make benches`) |
+| Picture of the filled schematic | `docs/spectroscopy_schematic.png` | `make picture`, xschem under xvfb-run |
+
+The schematic and the layout are two descriptions made apart: the drawing is wired in xschem, while the layout generator wires its devices from its own list in `golden/channel.tcl`, so LVS catches a wiring slip in either. `xschem/xschemrc` loads the kit's settings and adds `xschem/` to the symbol path, so that the testbenches find `spectroscopy.sym`; open them with `xschem --rcfile xschem/xschemrc xschem/tb_pulse.sch`. The decks carry no models and no channel, so they run through `signoff sim signoff/spectroscopy.toml pulse`, which supplies both.
+
+## 6 Repository
 
 The table below gives the folders.
 
 | Folder | Content |
 |---|---|
 | bin/ | the `golden` command |
-| golden/ | device list and wiring of the channel, the tool's Tcl sources and its ngspice decks (`decks/`) |
+| golden/ | the layout generator's device list (`channel.tcl`), the tool's Tcl sources and its ngspice decks (`decks/`) |
 | profiles/ | channel profiles and the drawn sizes of each channel |
-| xschem/ | schematic generator and the generated schematic |
+| xschem/ | the channel drawing, the filled schematic and symbol, the testbench drawings and `xschemrc` |
 | layout/ | Magic Tcl layout generator |
-| benches/ | sign-off benches |
+| benches/ | sign-off decks (netlisted from the testbench drawings) and the edge bench |
 | signoff/ | configuration, locked limits copy, pending list |
 | tests/ | tcltest suites, `cases/` written here, `fixtures/` taken from elsewhere, `faults/` patches |
-| docs/ | sizing note, its study scripts (`docs/sizing/`, run outside CI) and review table |
+| docs/ | sizing note, its study scripts (`docs/sizing/`, run outside CI), review table and the schematic's picture |

@@ -12,7 +12,7 @@ Each finding of the plan's design review is listed below with the test or run of
 | DR-4 | invariants that can pass on a clean design | not covered yet: the invariants are not built (pending row golden:invariants). `bin/golden size` writes each budget term for the condition of its isolating bench, which the invariants are to compare |
 | DR-5 | electron mobility reaching a compared figure | not covered yet: the M1-drive invariant and its fault are not built (pending rows golden:invariants and the electron_mobility fault) |
 | DR-6 | sign-off run once in CI | `.ci/run` calls `make test` once, and `make test` calls `signoff run` once. The default `make` target builds only the process constants, sizes, schematic, netlist, layout and LEF |
-| DR-7 | Rh beside the sensed node | the schematic generator's device list (the OTA senses `sense`, the drain of M1, and Rh joins `sense` to `hold`), checked by LVS in sign-off. `bin/golden size` draws the longest strip under the Eq. 18 bound, reports Eq. 17 for it (empty window) and gives the Rh term for the triangular limiting case (-33.0 mV) and for the profile's CR-RC2 peak (-0.17 mV) in the budget |
+| DR-7 | Rh beside the sensed node | the drawn schematic `xschem/channel.sch` (the OTA senses `sense`, the drain of M1, and Rh joins `sense` to `hold`), which LVS in sign-off compares with the layout generator's own device list in `golden/channel.tcl`. `bin/golden size` draws the longest strip under the Eq. 18 bound, reports Eq. 17 for it (empty window) and gives the Rh term for the triangular limiting case (-33.0 mV) and for the profile's CR-RC2 peak (-0.17 mV) in the budget |
 | DR-8 | lambda_halved may not break overshoot | the lambda_halved fault, a patch that halves lambda in `bin/golden size`, runs in sign-off and is not caught in three designs: the first cut (extracted overshoot 3.01 mV without the fault and 2.97 mV with it), the res_xhigh_po pull-up trial (1.62 mV with it) and the res_high_po pull-up, hand-sized (lambda 5.25 halved to 2.5) and sized (lambda 5.75 halved to 3.0), 0 V with and without it at all nine corner points in the fault runs of 2026-12-23. The held value sits 5 to 11 mV below the peak, so a less damped loop does not reach above it. The fault stays in the pending list as out of reach without weakening the design |
 | DR-9 | overshoot shares the positive error | the overshoot row in sign-off at nine corner points, and the budget's allotment in `bin/golden size`, which fails when the magnitudes pass 33 mV or the positive terms at the peak pass 10 mV (16.90 mV and 7.10 mV on this design). `tests/size.test` holds a case just past each |
 | DR-10 | coupling of complementary pairs | the OTA has one native NMOS pair and no PMOS pair. The falling-order pulse train, 2.5 V first, shows any coupling of the falling input as an error of the held value before reset. The Cc invariant is not built yet |

@@ -4,7 +4,7 @@
 
 The channel is the classical PDH with the Kruiskamp-Leenaerts current-mirror compensation and a lead-lag resistor (Analog CMOS peak detect and hold circuits, Part 1, Sections 2.3.2 and 2.3.3). A folded-cascode OTA with a native NMOS input pair compares `in` with `sense`, the drain of M1. Its output current is passed by the common-gate device MS into the diode-connected Mg, which mirrors it into M1 at 1/lambda. M1 charges Ch through Rh. The OTA's own output node (`x`) stays in the middle of its range while `gate` swings close to vdd, so the OTA keeps its gain at the instant M1 turns off. A linear poly pull-up (RP, 12 res_high_po strips in series) joins `gate` to vdd. It sets the OTA's output resistance at `gate`, and with it the gain A0,max of Appendix C, and it returns `gate` to vdd after the peak so that M1 stops charging Ch. An NMOS switch resets `hold`, and a native source follower drives `out`.
 
-The profile gives Ch = 2.0 pF, V'imax = 3.75e6 V/s, VDD = 3.3 V (3.0 V to 3.6 V), epsilon = 0.01 and an allowance of 50 fF for the OTA's output parasitic Cgp, so Ch V'imax = 7.5 uA. `bin/golden size` (run by `make`) sizes M1, Mg, the input pair and Rh from the paper's equations and writes `build/spectroscopy/sizes.tcl`, which the schematic and layout generators read. The other devices are drawn in `profiles/spectroscopy.drawn.tcl`, and this note gives their reasons. Unless a run is named, the figures below come from `make` on 2026-12-23, whose sizing runs its ngspice decks on a draft netlist of the channel at the nine corner points of the sign-off (tt at 3.3 V, ss at 3.0 V with high resistance and capacitance, ff at 3.6 V with low, each at -40, 27 and 85 C).
+The profile gives Ch = 2.0 pF, V'imax = 3.75e6 V/s, VDD = 3.3 V (3.0 V to 3.6 V), epsilon = 0.01 and an allowance of 50 fF for the OTA's output parasitic Cgp, so Ch V'imax = 7.5 uA. `bin/golden size` (run by `make`) sizes M1, Mg, the input pair and Rh from the paper's equations and writes `build/spectroscopy/sizes.tcl`, which the schematic filler and the layout generator read. The other devices are drawn in `profiles/spectroscopy.drawn.tcl`, and this note gives their reasons. Unless a run is named, the figures below come from `make` on 2026-12-23, whose sizing runs its ngspice decks on a draft netlist of the channel at the nine corner points of the sign-off (tt at 3.3 V, ss at 3.0 V with high resistance and capacitance, ff at 3.6 V with low, each at -40, 27 and 85 C).
 
 ## 2 Process figures used
 

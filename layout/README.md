@@ -1,6 +1,6 @@
 # Spectroscopy channel layout
 
-The layout of the spectroscopy channel is drawn by `layout/channel.tcl`, a Magic script that places every device with the kit's device generators (`magic::gencell sky130::sky130_fd_pr__...`) and wires them on a fixed track scheme. The wiring is read from `golden/channel.tcl` and the sizes from `build/spectroscopy/sizes.tcl`, so a new sizes file gives a new layout without any change to the script. With the sizes that `bin/golden size` writes for the spectroscopy channel the block measures 9891 um2 (sign-off in the `.ci/run` of commit fcd5636 on 2026-12-23).
+The layout of the spectroscopy channel is drawn by `layout/channel.tcl`, a Magic script that places every device with the kit's device generators (`magic::gencell sky130::sky130_fd_pr__...`) and wires them on a fixed track scheme. The wiring is read from `golden/channel.tcl`, a device list kept apart from the drawn schematic `xschem/channel.sch` so that LVS compares two descriptions made apart, and the sizes from `build/spectroscopy/sizes.tcl`, so a new sizes file gives a new layout without any change to the script. With the sizes that `bin/golden size` writes for the spectroscopy channel the block measures 9891 um2 (sign-off in the `.ci/run` of commit fcd5636 on 2026-12-23).
 
 ## 1 Build
 
@@ -28,7 +28,7 @@ All PMOS devices sit in an upper row on one n-well tied to `vdd`. The NMOS devic
 | upper | MPB3 MPB MPB4 MP1 MP2 MC1 MC2 MG M1 |
 | lower | MNB MNB2 MNB3 MNB4 MFB MT MI1 MI2 ML1 ML2 MN3 MN4 MS RP MR RH MF |
 
-A device missing from these lists is appended to its row. Every device has its own guard ring (a p+ ring for NMOS and the resistors, an n+ ring for PMOS), which is its body tie. The `m` units of a transistor are drawn as fingers of one device, and LVS merges them into the schematic's total width. The `series` strips of a resistor are drawn as one kit device with that many parallel strips in one ring, and metal1 bars join neighbouring strips at alternate ends. With an even count, as for the pull-up `RP` (18 strips of 0.35 um by 20 um), both ends of the chain face the routing channel. LVS merges the series strips on both sides.
+A device missing from these lists is appended to its row. Every device has its own guard ring (a p+ ring for NMOS and the resistors, an n+ ring for PMOS), which is its body tie. The `m` units of a transistor are drawn as fingers of one device, and LVS merges them into the schematic's total width. The `series` strips of a resistor are drawn as one kit device with that many parallel strips in one ring, and metal1 bars join neighbouring strips at alternate ends. With an even count, as for the pull-up `RP` (12 strips of 0.35 um by 20 um), both ends of the chain face the routing channel. LVS merges the series strips on both sides.
 
 `CH` is one kit array of `m` units, 2 by 2 for the spectroscopy channel. The spacing between the MiM plates of neighbouring units is the single value `mim_spacing` (1.6 um) in the script. The MiM spacing rule (capm.2a) asks for 0.84 um.
 
