@@ -18,6 +18,8 @@ C {lab_pin.sym} 420 -470 0 1 {name=l27 sig_type=std_logic lab=ibias}
 C {bsource.sym} 100 -350 0 0 {name=Bin VAR=V FUNC="\{base + (peak1-base)*shape(time-first) + (peak2-base)*shape(time-first-slot)\}" m=1}
 C {lab_pin.sym} 100 -380 0 1 {name=l28 sig_type=std_logic lab=in}
 C {lab_pin.sym} 100 -320 0 1 {name=l29 sig_type=std_logic lab=vss}
+T {Reset is held from the start, so the operating point begins with an empty hold capacitor;} 160 -300 0 0 0.25 0.25 {}
+T {with reset low, only pA leakage would define the hold node.} 160 -282 0 0 0.25 0.25 {}
 C {vsource.sym} 100 -200 0 0 {name=Vrst value="pwl(0 \{vdd\}
 +   \{start_reset+width\}    \{vdd\}  \{start_reset+width+edge\}    0
 +   \{first+late\}           0  \{first+late+edge\}           \{vdd\}  \{first+late+width\}           \{vdd\}  \{first+late+width+edge\}           0)" savecurrent=false}

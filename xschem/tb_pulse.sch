@@ -22,6 +22,8 @@ C {bsource.sym} 100 -350 0 0 {name=Bin VAR=V FUNC="\{base + (peak1-base)*shape(t
 +                           + (peak5-base)*shape(time-first-4*slot)\}" m=1}
 C {lab_pin.sym} 100 -380 0 1 {name=l7 sig_type=std_logic lab=in}
 C {lab_pin.sym} 100 -320 0 1 {name=l8 sig_type=std_logic lab=vss}
+T {Reset is held from the start, so the operating point begins with an empty hold capacitor;} 160 -300 0 0 0.25 0.25 {}
+T {with reset low, only pA leakage would define the hold node.} 160 -282 0 0 0.25 0.25 {}
 C {vsource.sym} 100 -200 0 0 {name=Vrst value="pwl(0 \{vdd\}
 +   \{start_reset+width\}    \{vdd\}  \{start_reset+width+edge\}    0
 +   \{first+late\}           0  \{first+late+edge\}           \{vdd\}  \{first+late+width\}           \{vdd\}  \{first+late+width+edge\}           0
@@ -31,10 +33,12 @@ C {vsource.sym} 100 -200 0 0 {name=Vrst value="pwl(0 \{vdd\}
 +   \{first+4*slot+late\}    0  \{first+4*slot+late+edge\}    \{vdd\}  \{first+4*slot+late+width\}    \{vdd\}  \{first+4*slot+late+width+edge\}    0)" savecurrent=false}
 C {lab_pin.sym} 100 -230 0 1 {name=l9 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 100 -170 0 1 {name=l10 sig_type=std_logic lab=vss}
-C {vsource.sym} 100 -50 0 0 {name=Vmark value="pwl(0 0  \{first+peaking\} 0  \{first+slot+peaking\} 0  \{first+2*slot+peaking\} 0
+C {vsource.sym} 100 -10 0 0 {name=Vmark value="pwl(0 0  \{first+peaking\} 0  \{first+slot+peaking\} 0  \{first+2*slot+peaking\} 0
 +                           \{first+3*slot+peaking\} 0  \{first+4*slot+peaking\} 0  \{first+5*slot\} 0)" savecurrent=false}
-C {lab_pin.sym} 100 -80 0 1 {name=l11 sig_type=std_logic lab=mark}
-C {lab_pin.sym} 100 -20 0 1 {name=l12 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 100 -40 0 1 {name=l11 sig_type=std_logic lab=mark}
+C {lab_pin.sym} 100 20 0 1 {name=l12 sig_type=std_logic lab=vss}
+T {The marker only adds breakpoints at the input peaks. Without them the 5 ns step can land} 160 -100 0 0 0.25 0.25 {}
+T {either side of a peak and a fast detector overshoots by 10 uV.} 160 -82 0 0 0.25 0.25 {}
 C {res.sym} 580 -500 0 0 {name=Rmark value=1k m=1}
 C {lab_pin.sym} 580 -530 0 1 {name=l13 sig_type=std_logic lab=mark}
 C {lab_pin.sym} 580 -470 0 1 {name=l14 sig_type=std_logic lab=vss}
