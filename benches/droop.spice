@@ -1,5 +1,5 @@
 Droop bench for the spectroscopy channel
-* Netlist of xschem/tb_droop.sch, written by xschem through bin/golden bench. Do not edit.
+* Netlist of xschem/tb_droop.sch, written by xschem through bin/golden bench (make benches). Do not edit.
 **.subckt tb_droop
 Vsupply vdd vss {vdd}
 Vground vss 0 0

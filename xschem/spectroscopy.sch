@@ -1,5 +1,5 @@
 v {xschem version=3.4.5 file_version=1.2
-* Filled by bin/golden from xschem/channel.sch and build/spectroscopy/sizes.tcl. Do not edit.
+* Filled from xschem/channel.sch and build/spectroscopy/sizes.tcl by bin/golden size or views (make sizes). Do not edit.
 }
 G {}
 K {}
