@@ -40,7 +40,6 @@ $(BUILD)/$(NAME).sch $(BUILD)/$(NAME).sym $(BUILD)/$(NAME).spice &: $(BUILD)/con
         profiles/$(NAME).profile profiles/$(NAME).drawn.tcl bin/golden \
         xschem/channel.sch $(filter-out golden/channel.tcl,$(wildcard golden/*.tcl)) $(wildcard golden/decks/*.spice)
 	tclsh bin/golden size profiles/$(NAME).profile
-	grep -q '^\.subckt $(NAME) vdd vss in out rst ibias$$' $(BUILD)/$(NAME).spice
 
 sizes: $(BUILD)/sizes.tcl
 

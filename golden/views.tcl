@@ -406,16 +406,10 @@ proc golden::views::netlist {folder name args} {
 # Writes FOLDER/NAME.sch, NAME.sym and NAME.spice from the drawing and
 # the sizes dict. Every file is made in a staging folder first, so that
 # a failure leaves none of them behind.
-proc golden::views::build {sizes folder name source args} {
+proc golden::views::build {sizes folder name source} {
     variable root
     variable drawing
     set drawing_path [file join $root $drawing]
-    foreach {option value} $args {
-        switch -- $option {
-            -drawing {set drawing_path $value}
-            default  {refuse "unknown option $option"}
-        }
-    }
     if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
         refuse "'$name' is not a cell name"
     }
