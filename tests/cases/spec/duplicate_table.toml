@@ -1,0 +1,3 @@
+[vars]
+top = "spectroscopy"
+[vars]

@@ -1,0 +1,1 @@
+about = "the \"hold\" node, a\\b"

@@ -1,0 +1,3 @@
+[[spec]]
+name = "droop"
+max  = 5.0

@@ -1,0 +1,3 @@
+[[spec]]
+name = "peak_error"
+max = inf

@@ -1,0 +1,3 @@
+[[spec]]
+name "x"
+max = 0.033

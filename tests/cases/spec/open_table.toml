@@ -1,0 +1,3 @@
+[[spec]]
+name = "peak_error"
+at = {temp = [-40, 27, 85]

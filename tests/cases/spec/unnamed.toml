@@ -1,0 +1,2 @@
+[[spec]]
+max = 5.0

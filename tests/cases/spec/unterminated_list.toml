@@ -1,0 +1,4 @@
+[[spec]]
+name = "peak_error"
+temp = [-40, 27,
+85]
