@@ -12,7 +12,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 # xschem needs a .xschem folder in HOME, which is empty in CI
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all constants sizes gain schematic picture benches layout test own-tests signoff clean
+.PHONY: all constants sizes gain schematic picture benches layout yaml datasheet agree test own-tests signoff clean
 .DELETE_ON_ERROR:
 
 all: $(BUILD)/constants.tcl $(BUILD)/sizes.tcl $(BUILD)/$(NAME).spice $(BUILD)/$(NAME).gds $(BUILD)/$(NAME).lef benches
@@ -32,13 +32,16 @@ constants: $(BUILD)/constants.tcl
 # Sizes, budget and views
 # ------------------------------------------------------------------
 
+# The tool's sources but the layout generator's list and the datasheet's
+SIZE_SOURCES := $(filter-out golden/channel.tcl golden/datasheet.tcl golden/spec.tcl,$(wildcard golden/*.tcl))
+
 # bin/golden size fills the drawing xschem/channel.sch with the sizes
 # into NAME.sch, writes the symbol NAME.sym, and netlists NAME.sch with
 # xschem, for its draft and for the final sizes alike.
 $(BUILD)/sizes.tcl $(BUILD)/budget.md $(BUILD)/budget.csv \
 $(BUILD)/$(NAME).sch $(BUILD)/$(NAME).sym $(BUILD)/$(NAME).spice &: $(BUILD)/constants.tcl \
         profiles/$(NAME).profile profiles/$(NAME).drawn.tcl bin/golden \
-        xschem/channel.sch $(filter-out golden/channel.tcl,$(wildcard golden/*.tcl)) $(wildcard golden/decks/*.spice)
+        xschem/channel.sch $(SIZE_SOURCES) $(wildcard golden/decks/*.spice)
 	tclsh bin/golden size profiles/$(NAME).profile
 
 sizes: $(BUILD)/sizes.tcl
@@ -77,7 +80,7 @@ benches: $(addprefix build/benches/,$(addsuffix .spice,$(BENCHES)))
 # ------------------------------------------------------------------
 
 $(BUILD)/gain.tcl: $(BUILD)/constants.tcl $(BUILD)/sizes.tcl $(BUILD)/$(NAME).spice bin/golden \
-        $(wildcard golden/*.tcl golden/decks/*.spice golden/misses)
+        $(SIZE_SOURCES) $(wildcard golden/decks/*.spice golden/misses)
 	tclsh bin/golden gain profiles/$(NAME).profile
 
 gain: $(BUILD)/gain.tcl
@@ -95,6 +98,39 @@ $(BUILD)/$(NAME).gds $(BUILD)/$(NAME).lef &: $(BUILD)/sizes.tcl golden/channel.t
 layout: $(BUILD)/$(NAME).gds
 
 # ------------------------------------------------------------------
+# CACE description and datasheet
+# ------------------------------------------------------------------
+
+CACE_VENV := build/cace-venv
+CACE      := $(CACE_VENV)/bin/cace
+EXTRACTED := build/signoff/$(NAME)/netlists/$(NAME).spice
+VALUES    := build/signoff/$(NAME)/spec/values.csv
+
+$(BUILD)/$(NAME).yaml: profiles/$(NAME).profile signoff/$(NAME).limits.toml signoff/$(NAME).toml \
+        bin/golden golden/datasheet.tcl golden/spec.tcl golden/profile.tcl
+	tclsh bin/golden yaml profiles/$(NAME).profile
+
+yaml: $(BUILD)/$(NAME).yaml
+
+# CACE lives in a project-local environment, made on first use
+$(CACE):
+	python3 -m venv $(CACE_VENV)
+	$(CACE_VENV)/bin/pip install --quiet 'cace>=2,<3'
+
+# The sign-off's own RC extraction is the netlist that the datasheet
+# simulates. signoff empties its folder first, so a newer netlist left by
+# a whole sign-off run is kept.
+$(EXTRACTED): $(BUILD)/$(NAME).gds $(BUILD)/$(NAME).spice
+	signoff run signoff/$(NAME).toml --only lvs,pex
+
+datasheet: all $(BUILD)/$(NAME).yaml $(CACE) $(EXTRACTED)
+	tclsh bin/golden datasheet -cace $(CACE) -extracted $(EXTRACTED) profiles/$(NAME).profile
+
+# The committed datasheet against the report of the last sign-off run
+agree:
+	tclsh bin/golden agree docs/datasheet/figures.csv $(VALUES)
+
+# ------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------
 
@@ -104,9 +140,10 @@ own-tests:
 signoff: all
 	signoff run signoff/$(NAME).toml
 
-test: all
+test: all yaml
 	$(MAKE) own-tests
 	signoff run signoff/$(NAME).toml
+	$(MAKE) agree
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 

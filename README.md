@@ -9,7 +9,9 @@ The two commands below are run from the repository root.
 | Command | What it does |
 |---|---|
 | `make` | measures the process constants, sizes the channel and writes its error budget, fills the drawn xschem schematic with the sizes and writes its symbol and netlist, builds the layout (GDS) and LEF under `build/spectroscopy/`, and netlists the two testbench drawings into the sign-off decks under `build/benches/` |
-| `make test` | builds, runs the project's own tests, runs `signoff run signoff/spectroscopy.toml` once and prints `signoff/pending` |
+| `make test` | builds, writes and checks the CACE description of the channel, runs the project's own tests, runs `signoff run signoff/spectroscopy.toml` once, compares the committed datasheet with that run's report, and prints `signoff/pending` |
+
+`make datasheet` runs CACE on the extracted channel and rewrites the datasheet under `docs/datasheet/` (Section 6). It is not part of `make test`.
 
 ## 2 Sign-off
 
@@ -29,6 +31,7 @@ The build and the tests need the tools below, all found on the PATH, and the sky
 | netgen, KLayout | LVS and DRC, called by `signoff` |
 | tclsh 8.6 with tcllib | the generators and the tests |
 | GNU make, patch, rsync | build and fault copies |
+| python3 with venv, CACE 2 | the datasheet (`make datasheet`, outside CI); the make rule installs the cace package from PyPI into `build/cace-venv` on first use |
 
 `.ci/run` installs the Debian packages that are missing and then calls `make test`.
 
@@ -43,6 +46,9 @@ The build and the tests need the tools below, all found on the PATH, and the sky
 | `bin/golden gain PROFILE` | measures A0,max (the 10 Hz gain from the input to `gate` with Mg removed, at a gate held 1 V below vdd), Cg at `gate` with and without the poly edge capacitance, and the OTA's sink current at the full-slope gate voltage, at the nine corner points, and writes `build/NAME/gain.tcl` (`make gain`). The size command runs the same measurement on its draft netlist |
 | `bin/golden views SIZES FOLDER NAME` | fills the drawing `xschem/channel.sch` with the sizes of a sizes file and writes `FOLDER/NAME.sch`, the symbol `NAME.sym` and the xschem netlist `NAME.spice`. A device of the drawing with no size, a size with no device in the drawing, or a size that is not a number fails, and nothing is written |
 | `bin/golden bench TESTBENCH DECK` | netlists a testbench drawing with xschem into a sign-off deck: the drawing's first text is the title line, and the subcircuits of the cells that it places are left out, since `signoff` supplies the netlist under test |
+| `bin/golden yaml PROFILE` | writes the CACE description `build/NAME/NAME.yaml` from the profile and the specification, and checks its limits against the specification's rows (`make yaml`) |
+| `bin/golden datasheet -cace CACE -extracted NETLIST PROFILE` | runs CACE with that description on the extracted netlist and writes `docs/datasheet/` (`make datasheet`, Section 6) |
+| `bin/golden agree FIGURES VALUES` | compares the datasheet's figure table with a sign-off report's `values.csv`, within 2 % (`make agree`) |
 | `bin/golden --help` | prints the usage |
 
 A profile that is missing a key, has an unknown key, a value that is not a number or a value out of range is refused with its file, line and key, and nothing is written. Each ngspice run has its own folder under `build/NAME/constants/` and one thread, and a failed run, a figure that did not print or an unparsed line stops the tool with the deck's name. Every kind of constant is compared at one point with a hand calculation or a second simulation, and a comparison outside its band (a ratio of 0.7 to 1.4, or 0.95 to 1.05 for the M1 drive current) stops the tool unless it stands in `golden/misses`. The gain command compares its AC gain with a DC secant between two held gate voltages (0.95 to 1.05), its Cg with the one given by the gain's pole and the resistance at `gate`, and its sink current with the tail current that the mirror ratio gives (0.7 to 1.4 each). The size command reports the gain command's three comparisons for its draft netlist, and compares the lowest output found by its gate sweep with an operating point at that gate, and the pull-up built from its measured strip resistance with the resistance at `gate` (0.95 to 1.05 each). It stops with an error when A0,max reaches the C.9 bound, and fails when the sink rule, the drive margin or the budget's allotment is missed.
@@ -64,18 +70,35 @@ Each channel comes with the views below. The drawing and the testbenches are the
 
 The schematic and the layout are two descriptions made apart: the drawing is wired in xschem, while the layout generator wires its devices from its own list in `golden/channel.tcl`, so LVS catches a wiring slip in either. `xschem/xschemrc` loads the kit's settings and adds `xschem/` to the symbol path, so that the testbenches find `spectroscopy.sym`; open them with `xschem --rcfile xschem/xschemrc xschem/tb_pulse.sch`. The decks carry no models and no channel, so they run through `signoff sim signoff/spectroscopy.toml pulse`, which supplies both.
 
-## 6 Repository
+## 6 Datasheet
+
+The datasheet `docs/datasheet/spectroscopy.md` gives the channel's electrical figures at the nine corner points of the sign-off and over 40 mismatch samples, with tables and plots. It is made by CACE, the characterization engine of the cace package (version 2), because CACE runs the sign-off's own testbench drawings as they are. Plain ngspice scripts in its place were not needed.
+
+`bin/golden yaml` writes the CACE description `build/NAME/NAME.yaml` from the profile and the specification. It holds the ports, the corner points and four parameters, each with the specification's limit on every result that has one. The description is read back as YAML and each limit is held to its row before the file is written, and `make test` builds it that way.
+
+| Parameter | Bench | Conditions | Results |
+|---|---|---|---|
+| pulse | pulse train | tt, ss, ff at -40 C, 27 C and 85 C | peak error at each peak, overshoot, supply current, readout gain, linearity |
+| mismatch | pulse train | 40 samples at tt, 27 C | error sigma at 0.5 V, 1.5 V and 2.5 V, peak error in every sample |
+| droop | droop | tt, ss, ff at 27 C | droop, against the 5 V/s row |
+| droop_range | droop | tt, ss, ff at -40 C and 85 C | droop, with no limit |
+
+`bin/golden datasheet` makes a CACE template of each testbench drawing. In the template, a corner file of the kit's models sets the supply in place of the drawing's `.param vdd`, a code block gives the temperature, the mismatch switch, the seed and the netlist under test, and the control block ends by writing its figures for CACE. The netlist is the sign-off's own RC extraction, which `make datasheet` makes with `signoff run signoff/spectroscopy.toml --only lvs,pex` when it is missing or older than the layout. CACE runs every point, checks the limits and draws the plots. The tool then reads every run's data file, and a missing file, a short row or a garbled number stops it. It writes the figure table `docs/datasheet/figures.csv` and the datasheet, whose first lines give the date, the command and the CACE run, and copies the plots.
+
+`make test` compares the committed figure table with the report of its own sign-off run (`make agree`). The worst peak error, supply current, readout gain, linearity and droop at tt, 27 C, and the three error sigmas of the mismatch run, must each agree within 2 %. A datasheet that a design change has left behind therefore fails CI until `make datasheet` is run again and its output committed.
+
+## 7 Repository
 
 The table below gives the folders.
 
 | Folder | Content |
 |---|---|
 | bin/ | the `golden` command |
-| golden/ | the layout generator's device list (`channel.tcl`), the tool's Tcl sources and its ngspice decks (`decks/`) |
+| golden/ | the layout generator's device list (`channel.tcl`), the tool's Tcl sources, its ngspice decks (`decks/`) and the datasheet's CACE script (`cace/`) |
 | profiles/ | channel profiles and the drawn sizes of each channel |
 | xschem/ | the channel drawing, the filled schematic and symbol, the testbench drawings and `xschemrc` |
 | layout/ | Magic Tcl layout generator |
 | benches/ | sign-off decks (netlisted from the testbench drawings) and the edge bench |
 | signoff/ | configuration, locked limits copy, pending list |
 | tests/ | tcltest suites, `cases/` written here, `fixtures/` taken from elsewhere, `faults/` patches |
-| docs/ | sizing note, its study scripts (`docs/sizing/`, run outside CI), review table and the schematic's picture |
+| docs/ | sizing note, its study scripts (`docs/sizing/`, run outside CI), review table, the schematic's picture and the datasheet (`docs/datasheet/`) |
