@@ -19,11 +19,11 @@ namespace eval golden::datasheet {
     variable config_file signoff/%s.toml
 
     variable temperatures {-40 27 85}
+    variable samples      40
 
     # Units of the datasheet's results. CACE scales a limit by its unit and
     # shows the results in it, while the data stay in volts and amperes.
     variable scales {mV 1e-3 uA 1e-6 V/V 1 V/s 1}
-    variable samples      40
 
     # Sign-off benches that the datasheet reruns. Each run writes one data
     # row per line of its figures (a pulse, or a microsecond of hold), and
