@@ -72,7 +72,7 @@ The schematic and the layout are two descriptions made apart: the drawing is wir
 
 ## 6 Datasheet
 
-The datasheet `docs/datasheet/spectroscopy.md` gives the channel's electrical figures at the nine corner points of the sign-off and over 40 mismatch samples, with tables and plots. It is made by CACE, the characterization engine of the cace package (version 2), because CACE runs the sign-off's own testbench drawings as they are. Plain ngspice scripts in its place were not needed.
+The datasheet `docs/datasheet/spectroscopy.md` gives the channel's electrical figures at the nine corner points of the sign-off and over 40 mismatch samples, with tables and plots. It is made by CACE, the characterization engine of the cace package (version 2). CACE runs testbenches drawn in xschem, so the sign-off's two testbench drawings serve as its templates with a few lines added, and plain ngspice scripts in its place were not needed. CACE has no sigma among its statistics, so a short script of its own form (`golden/cace/sigma.py`) gives the error sigma of the mismatch run.
 
 `bin/golden yaml` writes the CACE description `build/NAME/NAME.yaml` from the profile and the specification. It holds the ports, the corner points and four parameters, each with the specification's limit on every result that has one. The description is read back as YAML and each limit is held to its row before the file is written, and `make test` builds it that way.
 
@@ -83,7 +83,7 @@ The datasheet `docs/datasheet/spectroscopy.md` gives the channel's electrical fi
 | droop | droop | tt, ss, ff at 27 C | droop, against the 5 V/s row |
 | droop_range | droop | tt, ss, ff at -40 C and 85 C | droop, with no limit |
 
-`bin/golden datasheet` makes a CACE template of each testbench drawing. In the template, a corner file of the kit's models sets the supply in place of the drawing's `.param vdd`, a code block gives the temperature, the mismatch switch, the seed and the netlist under test, and the control block ends by writing its figures for CACE. The netlist is the sign-off's own RC extraction, which `make datasheet` makes with `signoff run signoff/spectroscopy.toml --only lvs,pex` when it is missing or older than the layout. CACE runs every point, checks the limits and draws the plots. The tool then reads every run's data file, and a missing file, a short row or a garbled number stops it. It writes the figure table `docs/datasheet/figures.csv` and the datasheet, whose first lines give the date, the command and the CACE run, and copies the plots.
+`bin/golden datasheet` makes a CACE template of each testbench drawing. In the template, a corner file of the kit's models sets the supply in place of the drawing's `.param vdd`, a code block gives the temperature, the mismatch switch, the seed and the netlist under test, and the control block ends by writing its figures for CACE. The netlist is the sign-off's own RC extraction, which `make datasheet` makes with `signoff run signoff/spectroscopy.toml --only lvs,pex` when it is missing or older than the layout. That run empties the sign-off's folder, and with it the report of an earlier whole run. CACE runs every point, checks the limits and draws the plots. The tool then reads every run's data file, and a missing file, a short row or a garbled number stops it. It writes the figure table `docs/datasheet/figures.csv` and the datasheet, whose first lines give the date, the command and the CACE run, and copies the plots.
 
 `make test` compares the committed figure table with the report of its own sign-off run (`make agree`). The worst peak error, supply current, readout gain, linearity and droop at tt, 27 C, and the three error sigmas of the mismatch run, must each agree within 2 %. A datasheet that a design change has left behind therefore fails CI until `make datasheet` is run again and its output committed.
 
