@@ -1,6 +1,6 @@
 # Spectroscopy channel datasheet
 
-Made on 2026-12-23 by `make datasheet` (CACE 2.13.0, run RUN_2026-12-23_11-45-07), on the RC-extracted netlist of the channel's sign-off layout. Every figure below comes from that run.
+Made on 2026-12-23 by `make datasheet` (CACE 2.13.0, run RUN_2026-12-23_12-03-03), on the RC-extracted netlist of the channel's sign-off layout. Every figure below comes from that run.
 
 Peak detect and hold channel with a 2 pF hold capacitor, for CR-RC2 pulses of 1 us peaking time and peaks from 0.5 V to 2.5 V, on the SKY130 5 V devices at 3.3 V. The channel tracks a shaped pulse on `in`, holds its peak on the hold capacitor until `rst` is asserted, and gives a source-follower copy of the held value on `out`.
 
@@ -32,7 +32,7 @@ CACE's summary of the run gives each result's extreme over every corner point an
 | Error sigma at 2.5 V | ngspice              | sigma_2v5            | | | | |         5 mV |   2.596 mV |   Pass ✅    |
 | Peak error, every sample | ngspice              | error                |          -33 mV | -12.733 mV | | |        33 mV |   1.812 mV |   Pass ✅    |
 | Droop at 27 C        | ngspice              | droop                | | | | |        5 V/s |  0.179 V/s |   Pass ✅    |
-| Droop, cold and hot  | ngspice              | droop                |             any |  0.008 V/s | | |          any |  4.949 V/s |   Pass ✅    |
+| Droop, cold and hot  | ngspice              | droop                |             any |  0.008 V/s | | |          any |  4.948 V/s |   Pass ✅    |
 
 ## 3 Peak error
 
@@ -90,15 +90,15 @@ The following table gives the largest slope of the held value (V/s) while holdin
 
 | Corner | Temperature (C) | 2.5 V hold | 0.5 V hold | Worst |
 |---|---|---|---|---|
-| tt | -40 | 0.00967 | 0.00715 | 0.00967 |
+| tt | -40 | 0.0106 | 0.00727 | 0.0106 |
 | tt | 27 | 0.087 | 0.088 | 0.088 |
 | tt | 85 | 0.99 | 0.0877 | 0.99 |
-| ss | -40 | 0.00669 | 0.00812 | 0.00812 |
-| ss | 27 | 0.0409 | 0.0559 | 0.0559 |
+| ss | -40 | 0.00591 | 0.00775 | 0.00775 |
+| ss | 27 | 0.0418 | 0.0558 | 0.0558 |
 | ss | 85 | 0.673 | 0.454 | 0.673 |
-| ff | -40 | 0.00895 | 0.0166 | 0.0166 |
-| ff | 27 | 0.179 | 0.104 | 0.179 |
-| ff | 85 | 0.553 | 4.95 | 4.95 |
+| ff | -40 | 0.0077 | 0.0166 | 0.0166 |
+| ff | 27 | 0.179 | 0.114 | 0.179 |
+| ff | 85 | 0.554 | 4.95 | 4.95 |
 
 ![Change of a held 2.5 V at 27 C](plots/droop_drift_2v5.png)
 
