@@ -27,7 +27,9 @@ namespace eval golden::datasheet {
 
     # Sign-off benches that the datasheet reruns. Each run writes one data
     # row per line of its figures (a pulse, or a microsecond of hold), and
-    # a figure of the whole run is repeated on every row.
+    # a figure of the whole run is repeated on every row. A prelude builds
+    # vectors that the bench itself does not, here the droop bench's hold
+    # trace over each 100 us window on its own 1 us grid.
     variable benches {
         pulse {
             drawing  xschem/tb_pulse.sch
@@ -46,17 +48,14 @@ namespace eval golden::datasheet {
                 time window_time drift_2v5 window_drift_2v5 drift_0v5 window_drift_0v5
                 droop droop droop_2v5 droop_2v5 droop_0v5 droop_0v5
             }
+            prelude  {
+                let window_trace_2v5 = trace[$first1,$last1]
+                let window_trace_0v5 = trace[$first2,$last2]
+                let window_drift_2v5 = window_trace_2v5 - window_trace_2v5[0]
+                let window_drift_0v5 = window_trace_0v5 - window_trace_0v5[0]
+                let window_time = vector(101)*1u
+            }
         }
-    }
-
-    # The droop bench's hold trace over each 100 us window, on the bench's
-    # own 1 us grid
-    variable droop_windows {
-        let window_trace_2v5 = trace[$first1,$last1]
-        let window_trace_0v5 = trace[$first2,$last2]
-        let window_drift_2v5 = window_trace_2v5 - window_trace_2v5[0]
-        let window_drift_0v5 = window_trace_0v5 - window_trace_0v5[0]
-        let window_time = vector(101)*1u
     }
 
     # Specification rows that the datasheet carries: row name, its figure,
@@ -574,11 +573,10 @@ proc golden::datasheet::escaped {text} {
 # Control lines that write a run's data rows where CACE reads them
 proc golden::datasheet::data_lines {bench} {
     variable benches
-    variable droop_windows
     set entry [dict get $benches $bench]
     set lines {}
-    if {$bench eq "droop"} {
-        foreach line [split [string trim $droop_windows] \n] {
+    if {[dict exists $entry prelude]} {
+        foreach line [split [string trim [dict get $entry prelude]] \n] {
             lappend lines [string trim $line]
         }
     }
