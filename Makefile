@@ -12,7 +12,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 # xschem needs a .xschem folder in HOME, which is empty in CI
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all constants sizes gain schematic picture benches layout yaml datasheet agree test own-tests signoff clean
+.PHONY: all constants sizes gain schematic picture benches layout yaml datasheet agree invariants test own-tests signoff clean
 .DELETE_ON_ERROR:
 
 all: $(BUILD)/constants.tcl $(BUILD)/sizes.tcl $(BUILD)/$(NAME).spice $(BUILD)/$(NAME).gds $(BUILD)/$(NAME).lef benches
@@ -33,7 +33,7 @@ constants: $(BUILD)/constants.tcl
 # ------------------------------------------------------------------
 
 # The tool's sources but the layout generator's list and the datasheet's
-SIZE_SOURCES := $(filter-out golden/channel.tcl golden/datasheet.tcl golden/spec.tcl,$(wildcard golden/*.tcl))
+SIZE_SOURCES := $(filter-out golden/channel.tcl golden/datasheet.tcl golden/spec.tcl golden/invariants.tcl,$(wildcard golden/*.tcl))
 
 # bin/golden size fills the drawing xschem/channel.sch with the sizes
 # into NAME.sch, writes the symbol NAME.sym, and netlists NAME.sch with
@@ -137,11 +137,18 @@ agree:
 own-tests:
 	tclsh tests/all.tcl
 
+# Each budget term against the bench of invariants/ that isolates it, on
+# the sized channel's netlist. A term out of the band fails unless it is
+# a listed miss of invariants/misses, which is printed.
+invariants: $(BUILD)/budget.csv $(BUILD)/$(NAME).spice
+	tclsh bin/golden invariants profiles/$(NAME).profile
+
 signoff: all
 	signoff run signoff/$(NAME).toml
 
 test: all yaml
 	$(MAKE) own-tests
+	$(MAKE) invariants
 	signoff run signoff/$(NAME).toml
 	$(MAKE) agree
 	@echo "---- signoff/pending ----"

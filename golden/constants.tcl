@@ -819,6 +819,76 @@ proc golden::constants::measure {profile folder args} {
     }
 
     # ------------------------------------------------------------------
+    # Square-law fits of M1's device at the drive points
+    # ------------------------------------------------------------------
+
+    # Eq. 1 predicts the gate at each drive point from mu Cox and VT
+    # there. The point at the fits' own corner and temperature takes the
+    # fit above. Elsewhere the same sweep runs at the point's corner,
+    # temperature and supply, with the window moved by the change of the
+    # full-slope |Vsg| from that point, so that it keeps its place above
+    # the threshold.
+    set m1_device [dict get $m1 device]
+    set m1_length [dict get $m1 length]
+    set home ""
+    foreach point $chosen_points {
+        set setting [dict get $points $point]
+        if {[dict get $setting corner] eq $corner && [dict get $setting temp] == $temperature} {
+            set home $point
+        }
+    }
+    if {$home ne "" && [dict exists $chosen_devices $m1_device]
+            && $m1_length in [dict get $chosen_devices $m1_device]} {
+        set entry [dict get $devices $m1_device]
+        set polarity [dict get $entry polarity]
+        set id [id $m1_device $m1_length]
+        lassign [dict get $entry window] low high
+        set line [dict get $fitted $m1_device $m1_length]
+        dict set measured drive $home fit [dict create mu_cox [round [dict get $line mu_cox]] \
+            vt [round [dict get $line vt]] window [dict get $entry window] \
+            deck [dict get $sweep template] run [dict get $sweep name]]
+
+        set runs {}
+        set windows {}
+        foreach point $chosen_points {
+            if {$point eq $home} continue
+            set supply [dict get $supplies $point]
+            set shift [expr {[dict get $measured drive $point vsg] - [dict get $measured drive $home vsg]}]
+            dict set windows $point [list [round [expr {$low + $shift}]] [round [expr {$high + $shift}]]]
+            lassign [rails $polarity $supply] source rail
+            set block [list sweep_device.spice [dict create id $id device $m1_device \
+                length $m1_length width [dict get $entry width] \
+                source $source rail $rail polarity $polarity]]
+            set setting [dict get $points $point]
+            lappend runs [run fit_$point $folder sweep.spice [dict create library $library \
+                corner [dict get $setting corner] temp [dict get $setting temp] \
+                vdd $supply step $step] [list $block] [list gate_$id drain_$id]]
+        }
+        set results {}
+        if {[llength $runs]} {
+            set results [golden::runner::run_all $runs -jobs $jobs -label "constants drive fits"]
+        }
+        foreach run $runs {
+            set point [string range [dict get $run name] 4 end]
+            set supply [dict get $supplies $point]
+            lassign [rails $polarity $supply] source
+            set magnitudes {}
+            foreach gate [figure $results $run gate_$id] {
+                lappend magnitudes [expr {$polarity*($gate - $source)}]
+            }
+            set currents {}
+            foreach current [figure $results $run drain_$id] {
+                lappend currents [expr {-$polarity*$current}]
+            }
+            set line [fit $magnitudes $currents [dict get $entry width] $m1_length \
+                [dict get $windows $point] "[deck_of $run] ($id)"]
+            dict set measured drive $point fit [dict create mu_cox [round [dict get $line mu_cox]] \
+                vt [round [dict get $line vt]] window [dict get $windows $point] \
+                deck [dict get $run template] run [dict get $run name]]
+        }
+    }
+
+    # ------------------------------------------------------------------
     # Second runs for the comparisons
     # ------------------------------------------------------------------
 

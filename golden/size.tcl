@@ -199,9 +199,41 @@ proc golden::size::m1 {profile constants} {
     set ratio [expr {2 * $slope * $l * $l / ($mu * ($vdd - $vt) ** 2)}]
     set least [expr {$ratio * $ch / ($cox * $l) * 1e6}]
 
+    # Eq. 1 at each drive point that the constants fit: the mobility of
+    # Eq. 2 moved to the point by the ratio of mu Cox fitted there to mu
+    # Cox fitted at the constants' own point, and VT and the supply of
+    # the point.
+    set fitted [constant $constants $device $length mu_cox]
+    set points {}
+    if {[dict exists $constants drive]} {
+        dict for {point entry} [dict get $constants drive] {
+            if {![dict exists $entry fit]} continue
+            set where "M1's fit at $point"
+            if {[catch {
+                set supply [dict get $entry vdd]
+                set point_mucox [dict get $entry fit mu_cox]
+                set point_vt [dict get $entry fit vt]
+            }]} {
+                refuse "the constants give no supply, mu Cox or VT for $where"
+            }
+            set supply [number $supply "supply of $where"]
+            set point_mucox [number $point_mucox "mu Cox of $where"]
+            set point_vt [number $point_vt "VT of $where"]
+            if {$point_mucox <= 0 || $fitted <= 0} {
+                refuse "mu Cox $point_mucox of $where and $fitted at the constants' point must be positive"
+            }
+            set moved [expr {$mu * $cox * $point_mucox / $fitted}]
+            set point_vov [expr {sqrt(2 * $current * $l / ($moved * $w))}]
+            dict set points $point [dict create vdd $supply \
+                temp [dict get $entry temp] corner [dict get $entry corner] \
+                mucox $moved vt $point_vt vov $point_vov \
+                vgate [expr {$supply - $point_vt - $point_vov}]]
+        }
+    }
+
     return [dict create device $device width $width length $length units $units \
         mu $mu cox $cox mucox $mucox vt $vt eta $eta current $current vov $vov vgate $vgate \
-        eq2_ratio $ratio eq2_width $least \
+        eq2_ratio $ratio eq2_width $least points $points \
         load [expr {$cox * $w * $l * (1.0 / 3 + $eta)}]]
 }
 
@@ -493,8 +525,8 @@ proc golden::size::budget {profile constants m1 pair lambda gain rh} {
 
     return [dict create terms $terms \
         rh [dict create triangular [dict get $rh triangular] shaped [dict get $rh shaped] value [dict get $rh value]] \
-        drive [dict create vgate $vgate current [dict get $m1 current]] \
-        total $total positive $positive largest $largest \
+        drive [dict create vgate $vgate current [dict get $m1 current] points [dict get $m1 points]] \
+        a0max $a0 total $total positive $positive largest $largest \
         total_status [expr {$total <= $allot_total ? "pass" : "fail"}] \
         positive_status [expr {$positive <= $allot_positive ? "pass" : "fail"}]]
 }
@@ -802,6 +834,13 @@ proc golden::size::write_budget {budget markdown csv source} {
     puts $channel "rh_shaped,18,\"CR-RC2 peak of the profile\",[format %.6g [dict get $rh shaped]],\"Rh [format %.0f [dict get $rh value]] Ohm\""
     set drive [dict get $budget drive]
     puts $channel "m1_drive,1,\"M1 held at the Eq. 1 gate\",[format %.6g [dict get $drive vgate]],\"gate voltage for [format %.3g [dict get $drive current]] A\""
+    dict for {point entry} [dict get $drive points] {
+        puts $channel "m1_drive_$point,1,\"M1 held at the Eq. 1 gate, [dict get $entry corner] [dict get $entry vdd] V [dict get $entry temp] C\",[format %.6g [dict get $entry vgate]],\"gate voltage for [format %.3g [dict get $drive current]] A, VT [format %.4f [dict get $entry vt]] V\""
+    }
+    puts $channel "a0max,9,\"slow peak\",[format %.6g [dict get $budget a0max]],\"A0,max at $budget_point, a gain without unit, which the finite-gain term divides by\""
+    set cmrr [dict get $budget terms cmrr]
+    puts $channel "cmrr_input_min,9,\"slow peak at input_min\",[format %.6g [dict get $cmrr low]],\"the CMRR term at input_min\""
+    puts $channel "cmrr_input_max,9,\"slow peak at input_max\",[format %.6g [dict get $cmrr high]],\"the CMRR term at input_max\""
     close $channel
 
     # Markdown
@@ -826,6 +865,9 @@ proc golden::size::write_budget {budget markdown csv source} {
     puts $channel "| Rh term, limiting case | 18 | triangular peak at V'imax | [millivolts [dict get $rh triangular]] mV |"
     puts $channel "| Rh term, profile's peak | 18 | CR-RC2 peak | [millivolts [dict get $rh shaped]] mV |"
     puts $channel "| M1 drive | 1 | M1 held at the predicted gate | [format %.4f [dict get $drive vgate]] V for [format %.3g [dict get $drive current]] A |"
+    dict for {point entry} [dict get $drive points] {
+        puts $channel "| M1 drive at $point | 1 | [dict get $entry corner], [dict get $entry vdd] V, [dict get $entry temp] C | [format %.4f [dict get $entry vgate]] V |"
+    }
     puts $channel ""
     puts $channel "## Allotment"
     puts $channel ""

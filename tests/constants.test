@@ -446,4 +446,29 @@ test measure-one-device {pfet_g5v0d10v5 at L = 0.5 um and the tt drive point} -s
     chan pop stderr
 } -result {{cox eta mu mu_cox vt xi} 1 1 1 3 1 {cox drive_tt_27 eta mu_cox vt xi} {} 4}
 
+# The fit at ss, -40 C runs on the same device with its window moved by
+# the change of the full-slope |Vsg|; the tt point takes the tt fit. The
+# Eq. 1 gate from that fit must come near the gate that the drive sweep
+# found for Ch V'imax.
+test measure-drive-fit {M1's square-law fit at a drive point away from tt} -setup {
+    set capture::text ""
+    chan push stderr capture
+} -body {
+    set result [golden::constants::measure $profile [file join $work fits] -jobs 2 \
+        -devices {pfet_g5v0d10v5 {0.5}} -points {tt_27 ss_m40}]
+    set home [dict get $result drive tt_27]
+    set cold [dict get $result drive ss_m40]
+    set shift [expr {[dict get $cold vsg] - [dict get $home vsg]}]
+    lassign [dict get $cold fit window] low high
+    set tt_vt [dict get $result devices pfet_g5v0d10v5 0.5 vt value]
+    # Eq. 1 at ss, -40 C with the fitted constants there
+    set overdrive [expr {sqrt(2 * 7.5e-6 * 0.5 / ([dict get $cold fit mu_cox] * 4 * 0.42))}]
+    set predicted [expr {[dict get $cold vdd] - [dict get $cold fit vt] - $overdrive}]
+    list [expr {[dict get $home fit vt] == $tt_vt}] [expr {abs($low - 1.2 - $shift) < 1e-4 && abs($high - 1.6 - $shift) < 1e-4}] \
+        [expr {[dict get $cold fit vt] > $tt_vt}] [dict get $cold fit run] \
+        [expr {abs($predicted - [dict get $cold vgate]) < 0.06}]
+} -cleanup {
+    chan pop stderr
+} -result {1 1 1 fit_ss_m40 1}
+
 cleanupTests

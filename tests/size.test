@@ -86,6 +86,41 @@ test m1-mobility {Eq. 1 takes mu x Cox, not the fitted mu Cox} -body {
     near [dict get [golden::size::m1 $profile $other] vgate] 2.185029
 } -result ok
 
+# Eq. 1 at the drive points: at tt the fit is the constants' own, so the
+# gate is 2.185029 V as above. At ss, -40 C the fitted mu Cox is twice the
+# constants' (4.5e-5), so mu x Cox doubles to 9e-5 and Vov falls by sqrt(2)
+# to 0.222718 V: 3.0 - 1.0 - 0.222718 = 1.777282 V.
+set drive_points {
+    tt_27  {corner tt vdd 3.3 temp 27 fit {mu_cox 4.5e-5 vt 0.8}}
+    ss_m40 {corner ss vdd 3.0 temp -40 fit {mu_cox 9e-5 vt 1.0}}
+}
+
+test m1-drive-points {the Eq. 1 gate at each drive point by hand} -body {
+    set points [dict get [golden::size::m1 $profile [dict replace $constants drive $drive_points]] points]
+    list [near [dict get $points tt_27 vgate] 2.185029] [near [dict get $points ss_m40 vgate] 1.777282] \
+        [near [dict get $points ss_m40 vov] 0.222718]
+} -result {ok ok ok}
+
+test m1-drive-points-electron {a mobility 2.35 times higher moves every point's gate} -body {
+    set other [dict replace $constants drive $drive_points]
+    dict set other devices pfet_g5v0d10v5 0.5 mu value [expr {0.015 * 2.35}]
+    set points [dict get [golden::size::m1 $profile $other] points]
+    list [near [dict get $points tt_27 vgate] [expr {2.5 - 0.314971 / sqrt(2.35)}]] \
+        [near [dict get $points ss_m40 vgate] [expr {2.0 - 0.222718 / sqrt(2.35)}]]
+} -result {ok ok}
+
+test m1-drive-garbled {a drive fit that is not a number stops the tool} -body {
+    set broken $drive_points
+    dict set broken ss_m40 fit vt 1.0x
+    refusal {golden::size::m1 $profile [dict replace $constants drive $broken]}
+} -result {GOLDEN SIZE}
+
+test m1-drive-no-fit {a drive point without a fit gives no Eq. 1 gate} -body {
+    set other $drive_points
+    dict unset other ss_m40 fit
+    dict keys [dict get [golden::size::m1 $profile [dict replace $constants drive $other]] points]
+} -result tt_27
+
 test m1-below-vss {a slope that needs a gate below vss stops the tool} -body {
     refusal {golden::size::m1 [dict replace $profile slope_max 3e9] $constants}
 } -result {GOLDEN SIZE}

@@ -1,0 +1,360 @@
+# ============================================================================
+# invariants.test  comparison of budget terms with their isolating benches
+# ============================================================================
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root golden invariants.tcl]
+source [file join $root golden size.tcl]
+source [file join $root golden profile.tcl]
+
+set golden::runner::progress [open /dev/null w]
+set cases [file join $root tests cases invariants]
+set work [file join $root build invariantstest]
+
+proc refusal {script} {
+    if {[catch {uplevel 1 $script} message options]} {
+        return [lrange [dict get $options -errorcode] 0 1]
+    }
+    return "no error"
+}
+
+proc near {value expected tolerance} {
+    if {abs($value - $expected) <= $tolerance * abs($expected)} {
+        return ok
+    }
+    return "$value, not $expected"
+}
+
+set profile {
+    name test slope_max 3.75e6 hold_cap 2.0e-12 accuracy 0.01 vdd 3.3 cgp 50e-15
+    input_min 0.5 input_max 2.5 baseline 0.3 peaking_time 1.0e-6
+}
+
+# ----------------------------------------------------------------------------
+# One comparison
+# ----------------------------------------------------------------------------
+test band-low-edge {a ratio just under 0.7 fails, just over it passes} -body {
+    list [dict get [golden::invariants::compare t 1e-3 0.699e-3] state] \
+        [dict get [golden::invariants::compare t 1e-3 0.701e-3] state]
+} -result {fail pass}
+
+test band-high-edge {a ratio just over 1.4 fails, just under it passes} -body {
+    list [dict get [golden::invariants::compare t 1e-3 1.401e-3] state] \
+        [dict get [golden::invariants::compare t 1e-3 1.399e-3] state]
+} -result {fail pass}
+
+test band-negative {both negative and in the band pass, on both edges} -body {
+    list [dict get [golden::invariants::compare t -1e-3 -0.699e-3] state] \
+        [dict get [golden::invariants::compare t -1e-3 -1.2e-3] state] \
+        [dict get [golden::invariants::compare t -1e-3 -1.401e-3] state]
+} -result {fail pass fail}
+
+test sign-flip {a bench of the other sign fails, either way round} -body {
+    list [dict get [golden::invariants::compare t 1e-3 -1e-3] state] \
+        [dict get [golden::invariants::compare t -1e-3 1e-3] state]
+} -result {fail fail}
+
+test zero-budget {a zero budget fails and gives no ratio} -body {
+    set found [golden::invariants::compare t 0 3e-5]
+    list [dict get $found state] [dict get $found ratio]
+} -result {fail none}
+
+test garbled-figure {a bench figure that is not a number stops the command} -body {
+    refusal {golden::invariants::compare t 1e-3 0.9e-3x}
+} -result {GOLDEN INVARIANTS}
+
+# ----------------------------------------------------------------------------
+# Budget and listed misses
+# ----------------------------------------------------------------------------
+test budget-read {the budget's rows are read as numbers} -body {
+    set budget [golden::invariants::read_budget [file join $cases budget.csv]]
+    list [dict get $budget cgd] [dict get $budget ci] [dict get $budget a0max] [dict size $budget]
+} -result {0.0006 0.0 150.0 19}
+
+test budget-missing {a missing budget file stops the command} -body {
+    refusal {golden::invariants::read_budget [file join $cases none.csv]}
+} -result {GOLDEN INVARIANTS}
+
+test budget-garbled {a budget value that is not a number stops the command} -body {
+    refusal {golden::invariants::read_budget [file join $cases budget_garbled.csv]}
+} -result {GOLDEN INVARIANTS}
+
+test budget-unparsed {a budget line out of form stops the command} -body {
+    refusal {golden::invariants::read_budget [file join $cases budget_unparsed.csv]}
+} -result {GOLDEN INVARIANTS}
+
+test budget-row-missing {a budget without a compared term stops the comparison} -body {
+    set budget [golden::invariants::read_budget [file join $cases budget_no_speed.csv]]
+    refusal {golden::invariants::comparisons $budget [figures_all] 7.5e-6}
+} -setup {
+    proc figures_all {} {
+        set figures {}
+        foreach term {turnoff cd a0 vocm offset cmrr_input_min cmrr_input_max cc ci speed} {
+            dict set figures $term 1e-3
+        }
+        foreach point {tt_27 ss_m40 ss_85} {
+            dict set figures m1_drive_$point 7.5e-6
+        }
+        return $figures
+    }
+} -result {GOLDEN INVARIANTS}
+
+test misses-read {listed misses hold both figures and the reason} -body {
+    set misses [golden::invariants::read_misses [file join $cases misses]]
+    list [dict keys $misses] [dict get $misses cd bench] [dict get $misses ci reason]
+} -result {{cd ci} -0.0001 {a zero budget meets no ratio}}
+
+test misses-missing {a missing list of misses stops the command} -body {
+    refusal {golden::invariants::read_misses [file join $cases none]}
+} -result {GOLDEN INVARIANTS}
+
+test misses-garbled {a listed figure that is not a number stops the command} -body {
+    refusal {golden::invariants::read_misses [file join $cases misses_garbled]}
+} -result {GOLDEN INVARIANTS}
+
+test misses-no-reason {a listed miss without a reason stops the command} -body {
+    refusal {golden::invariants::read_misses [file join $cases misses_no_reason]}
+} -result {GOLDEN INVARIANTS}
+
+test misses-drive {the M1 drive may not be a listed miss} -body {
+    refusal {golden::invariants::read_misses [file join $cases misses_drive]}
+} -result {GOLDEN INVARIANTS}
+
+# ----------------------------------------------------------------------------
+# Judgement
+# ----------------------------------------------------------------------------
+proc found {budget bench {unit V}} {
+    return [dict merge [golden::invariants::compare t $budget $bench] [dict create unit $unit]]
+}
+
+set listed [dict create cd [dict create budget -0.0018 bench -0.0001 reason "junction"]]
+
+test judge-listed {a listed miss with its own figures is printed and passes} -body {
+    lassign [golden::invariants::judge [dict create cd [found -0.0018 -0.0001]] $listed] lines failed
+    list $failed [string match "invariant listed miss: cd budget -0.0018 V bench -0.0001 V *(junction)" [lindex $lines 0]]
+} -result {0 1}
+
+test judge-listed-changed {a listed miss whose bench figure moved is reported as changed} -body {
+    lassign [golden::invariants::judge [dict create cd [found -0.0018 -0.0003]] $listed] lines failed
+    list $failed [string match "invariant failed: cd listed miss changed*" [lindex $lines 0]]
+} -result {1 1}
+
+test judge-listed-budget-changed {a listed miss whose budget moved is reported as changed} -body {
+    lassign [golden::invariants::judge [dict create cd [found -0.0009 -0.0001]] $listed] lines failed
+    list $failed [string match "invariant failed: cd listed miss changed*" [lindex $lines 0]]
+} -result {1 1}
+
+test judge-listed-within {a listed figure within 2 % stands} -body {
+    lassign [golden::invariants::judge [dict create cd [found -0.0018 -0.000101]] $listed] lines failed
+    set failed
+} -result 0
+
+test judge-listed-passes {a listed miss that passes now fails until the list is written again} -body {
+    lassign [golden::invariants::judge [dict create cd [found -0.0018 -0.0017]] $listed] lines failed
+    list $failed [string match "invariant failed: cd is listed as a miss but passes now*" [lindex $lines 0]]
+} -result {1 1}
+
+test judge-unlisted {an unlisted failure prints the term, the budget and the bench} -body {
+    lassign [golden::invariants::judge [dict create speed [found 0.00075 -0.085]] {}] lines failed
+    list $failed [lindex $lines 0]
+} -result {1 {invariant failed: speed budget 0.00075 V bench -0.085 V ratio -113.3}}
+
+test judge-stale {a listed miss that names no compared term fails} -body {
+    lassign [golden::invariants::judge [dict create a0 [found -0.005 -0.0045]] $listed] lines failed
+    list $failed [lindex $lines 0]
+} -result {1 {invariant failed: the listed miss cd names no compared term}}
+
+test judge-pass {a term in the band passes} -body {
+    lassign [golden::invariants::judge [dict create m1_drive_tt_27 [found 7.5e-6 8.3e-6 A]] {}] lines failed
+    list $failed [lindex $lines 0]
+} -result {0 {invariant passed: m1_drive_tt_27 budget 7.5e-06 A bench 8.3e-06 A ratio 1.107}}
+
+# ----------------------------------------------------------------------------
+# Figures from the benches' output
+# ----------------------------------------------------------------------------
+# Static terms: a0 is the ideal-gain error at the middle level, -3.7 mV;
+# vocm the channel's less it, -3.8 + 3.7 = -0.1 mV; the CMRR ends the same
+# difference at input_min, -0.4 mV, and input_max, +0.1 mV, less -0.1 mV.
+# Turn-off steps of 0.4 mV at 0.5 V and 0.3 mV at 2.5 V: the line's slope
+# is -0.05 mV/V, -0.125 mV at input_max, and its value at 0 V 0.425 mV.
+proc results {args} {
+    set results [dict create \
+        turnoff {level_low 0.5 level_high 2.5 step_low 0.0004 step_high 0.0003} \
+        speed {error -0.0895 lag -0.0901} \
+        slow {error_min -0.0037 error_mid -0.0038 error_max -0.0040 input_min 0.5 input_mid 1.5 input_max 2.5
+              gate_min 2.80 gate_mid 2.74 gate_max 2.71 edge_min -0.0007 edge_mid -0.00098 edge_max -0.00097
+              tail_max -0.042} \
+        gain {error_min -0.0033 error_mid -0.0037 error_max -0.0041 gate_mid 2.744} \
+        offset [list offset [lrepeat 20 0.001 -0.001]] \
+        drive_tt_27 {current 8.3e-6} drive_ss_m40 {current 6.4e-6} drive_ss_85 {current 6.3e-6}]
+    foreach {path value} $args {
+        if {$value eq "-"} {
+            dict unset results {*}$path
+        } else {
+            dict set results {*}$path $value
+        }
+    }
+    return $results
+}
+
+test figures-turnoff {turn-off charge and drain term from the line through two steps} -body {
+    set figures [dict get [golden::invariants::figures [results] $profile] figures]
+    list [near [dict get $figures turnoff] 0.425e-3 1e-9] [near [dict get $figures cd] -0.125e-3 1e-9]
+} -result {ok ok}
+
+test figures-static {gain, reference and CMRR terms from the slow peaks} -body {
+    set figures [dict get [golden::invariants::figures [results] $profile] figures]
+    list [near [dict get $figures a0] -0.0037 1e-9] [near [dict get $figures vocm] -0.0001 1e-9] \
+        [near [dict get $figures cmrr_input_min] -0.0003 1e-9] [near [dict get $figures cmrr_input_max] 0.0002 1e-9]
+} -result {ok ok ok ok}
+
+# speed: -0.0895 + 0.0040 - 0.0003 + 0.00097 = -0.08483; ci: 0.00001 / 1 V x 2.5 V
+test figures-speed-ci {finite speed less the other terms, and the level part of the edge} -body {
+    set figures [dict get [golden::invariants::figures [results] $profile] figures]
+    list [near [dict get $figures speed] -0.08483 1e-9] [near [dict get $figures ci] 2.5e-5 1e-9] \
+        [near [dict get $figures cc] -0.00097 1e-9]
+} -result {ok ok ok}
+
+# 40 samples of +-1 mV about zero: sqrt(40 / 39) mV
+test figures-offset {the offset is the sample spread} -body {
+    set figures [dict get [golden::invariants::figures [results] $profile] figures]
+    near [dict get $figures offset] [expr {1e-3 * sqrt(40.0 / 39)}] 1e-9
+} -result ok
+
+test figures-missing {a figure missing from a bench's output stops the command} -body {
+    refusal {golden::invariants::figures [results {slow error_mid} -] $profile}
+} -result {GOLDEN INVARIANTS}
+
+test figures-garbled {a garbled bench figure stops the command} -body {
+    refusal {golden::invariants::figures [results {turnoff step_low} 0.0004x] $profile}
+} -result {GOLDEN INVARIANTS}
+
+test figures-short-offset {an offset run short of samples stops the command} -body {
+    refusal {golden::invariants::figures [results {offset offset} {0.001 -0.001}] $profile}
+} -result {GOLDEN INVARIANTS}
+
+test figures-close-levels {turn-off levels too close for a slope stop the command} -body {
+    refusal {golden::invariants::figures [results {turnoff level_high} 0.6] $profile}
+} -result {GOLDEN INVARIANTS}
+
+test sigma-hand {the spread of 1, 2, 3, 4 is sqrt(5/3)} -body {
+    near [golden::invariants::sigma {1 2 3 4}] [expr {sqrt(5.0 / 3)}] 1e-12
+} -result ok
+
+# ----------------------------------------------------------------------------
+# Stand-ins
+# ----------------------------------------------------------------------------
+set cell {.subckt cell a b
+XM1 a b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5
++ W=0.42
+XRP[1] a c vss sky130_fd_pr__res_high_po_0p35 L=20
+XRP[0] c b vss sky130_fd_pr__res_high_po_0p35 L=20
+.ends}
+
+test standin-removes {the named instances go, continuation lines and all} -body {
+    set text [golden::invariants::standin $cell {XM1 XRP*}]
+    list [regexp -nocase {XM1|XRP|W=0.42} $text] [llength [split [string trim $text] \n]]
+} -result {0 2}
+
+test standin-unmatched {a stand-in pattern that names nothing stops the command} -body {
+    refusal {golden::invariants::standin $cell {XMS}}
+} -result {GOLDEN INVARIANTS}
+
+test cell-name {the netlist's one subcircuit is found} -body {
+    golden::invariants::cell $cell
+} -result cell
+
+test cell-two {a netlist of two subcircuits is refused} -body {
+    refusal {golden::invariants::cell "$cell\n$cell"}
+} -result {GOLDEN INVARIANTS}
+
+# ----------------------------------------------------------------------------
+# Each kind of bench figure against a hand calculation, on the built channel
+# ----------------------------------------------------------------------------
+set build [file join $root build spectroscopy]
+set built [expr {[file readable [file join $build spectroscopy.spice]]
+    && [file readable [file join $build budget.csv]] && [file readable [file join $build constants.tcl]]}]
+testConstraint built $built
+
+if {$built} {
+    set channel_profile [golden::profile::read [file join $root profiles spectroscopy.profile]]
+    set budget [golden::invariants::read_budget [file join $build budget.csv]]
+    set constants [golden::size::read_set [file join $build constants.tcl] constants]
+    set sizes [golden::size::read_set [file join $build sizes.tcl] sizes]
+    set runs [golden::invariants::runs $channel_profile $budget [file join $build spectroscopy.spice] $work]
+    set results [golden::runner::run_all $runs -label "invariants test"]
+    set measured [golden::invariants::figures $results $channel_profile]
+    proc pfet {key} {
+        return [golden::size::constant $::constants pfet_g5v0d10v5 0.5 $key]
+    }
+    proc nvt {key} {
+        return [golden::size::constant $::constants nfet_05v0_nvt 1 $key]
+    }
+    # M1: four units of 0.42 um by 0.5 um
+    set oxide [expr {[pfet cox] * 4 * 0.42e-6 * 0.5e-6}]
+}
+
+# M1 turns off from saturation: the overlap, eta Cox W L, takes the whole
+# gate step from the Eq. 1 gate to vdd, and the drain takes 40 % of the
+# channel charge 2/3 Cox W L (VDD - Vg - VT) (xpart 0 in the model card).
+test hand-turnoff {turn-off step at input_max against Cox W L and the overlap} -constraints built -body {
+    set gate [dict get $budget m1_drive_tt_27]
+    set step [expr {3.3 - $gate}]
+    set overdrive [expr {$step - [pfet vt]}]
+    set hand [expr {([pfet eta] * $oxide * $step + 0.4 * 2.0 / 3 * $oxide * $overdrive) / 2e-12}]
+    near [one step_high] $hand 0.1
+} -setup {
+    proc one {name} {golden::invariants::one $::results turnoff $name}
+} -result ok
+
+# Ideal-gain stand-in: the held error at the slow peak is the gate's
+# distance from the amplifier's reference vdd over the gain
+test hand-static {static error of the ideal-gain bench against (Vg - VDD) / A0} -constraints built -body {
+    set gate [golden::invariants::one $results gain gate_mid]
+    near [golden::invariants::one $results gain error_mid] [expr {($gate - 3.3) / [dict get $budget a0max]}] 0.05
+} -result ok
+
+# The falling edge moves the pair's common source, and the hold-side
+# device's Cgs, (2/3 + eta) Cox W L, carries that step to Ch
+test hand-edge {edge step at input_max against the common-source step through Cgs} -constraints built -body {
+    set area [expr {[dict get $sizes MI1 w] * [dict get $sizes MI1 l] * 1e-12}]
+    set cgs [expr {(2.0 / 3 + [nvt eta]) * [nvt cox] * $area}]
+    set hand [expr {[golden::invariants::one $results slow tail_max] * $cgs / 2e-12}]
+    near [golden::invariants::one $results slow edge_max] $hand 0.1
+} -result ok
+
+# Pelgrom: Avt over the root of the pair's area, with the measured Avt
+test hand-offset {offset spread against Avt / sqrt(Wi Li)} -constraints built -body {
+    set area [expr {[dict get $sizes MI1 w] * [dict get $sizes MI1 l] * 1e-12}]
+    set avt [golden::size::avt $constants nfet_05v0_nvt]
+    near [dict get $measured figures offset] [expr {$avt / sqrt($area)}] 0.25
+} -result ok
+
+# With the current-mirror compensation the OTA's output current, gm times
+# the input difference, reaches M1 divided by lambda, so a ramp V'imax on
+# Ch is followed lambda Ch V'imax / gm behind. gm of the pair at half the
+# tail, square law with the fitted mu Cox of the native device.
+test hand-speed {triangular held error against the loop's velocity error} -constraints built -body {
+    set lambda [golden::size::read_set [file join $build sizes.tcl] lambda]
+    set tail [expr {[dict get $sizes MT m] * $golden::gain::ibias}]
+    set gm [expr {sqrt(2 * [nvt mu_cox] * [dict get $sizes MI1 w] / [dict get $sizes MI1 l] * $tail / 2)}]
+    set hand [expr {-$lambda * 2e-12 * 3.75e6 / $gm}]
+    near [golden::invariants::one $results speed error] $hand 0.25
+} -result ok
+
+# Square law with the fitted mu Cox and VT at tt: the Eq. 1 gate carries
+# Ch V'imax by its construction, so the bench's current must be near it
+test hand-drive {M1 current at the tt Eq. 1 gate against the square law} -constraints built -body {
+    set overdrive [expr {3.3 - [dict get $budget m1_drive_tt_27] - [pfet vt]}]
+    set hand [expr {[pfet mu_cox] / 2 * 4 * 0.42 / 0.5 * $overdrive ** 2}]
+    near [golden::invariants::one $results drive_tt_27 current] $hand 0.2
+} -result ok
+
+test built-present {the hand calculations ran on a built channel} -body {
+    set built
+} -result 1
+
+cleanupTests

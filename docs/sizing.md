@@ -148,7 +148,37 @@ The sizing writes the ten error terms of the paper's Section 2.2 to `build/spect
 
 The M1 terms take the gate step from the Eq. 1 gate (2.158 V) to vdd, Vhp = 2.5 V and xi at that drain. The first term of Eq. 9, (Vgp - Vo,cm) / A0, is split at vdd, where the pull-up leaves `gate` when the OTA's output current is zero. The finite-gain part is -VT / A0,max (the gate must fall from vdd by about M1's threshold before M1 conducts), and the output-reference part is (vdd - Vo,cm) / A0,max, with Vo,cm = 3.319 V taken from the input offset that the servo of Section 4.1 needs to hold `gate` 1 V below vdd. The CMRR term is the change of that offset from the 1.5 V input to input_min (-0.56 mV) and to input_max (+0.06 mV). The Cc term is the refined coupling of Section 5, and the Ci term is zero because the hold-side device stays saturated at input_max (Section 8.2), so its gate charge moves only with the common-source step that the Cc term counts. The paper's forms of Eqs. 11 and 13 give 26 mV each. The speed term is V'imax times the time that the mirror's full-slope current, lambda Ch V'imax on Cg + lambda Cox W L (1/3 + eta), takes to raise `gate` by M1's overdrive, and it is taken as positive because M1 keeps charging Ch until it is off. The paper prints Eq. 15 with a minus sign, and the derivation notes are to settle it.
 
-The Rh term is -32.97 mV in the triangular limiting case and -0.17 mV for the profile's peak, and the M1 drive holds M1 at the Eq. 1 gate of 2.1576 V for 7.5 uA. The allotment counts the offset at 3 sigma, the CMRR term at its larger end and the Rh term for the profile's peak. The magnitudes come to 16.90 mV of the 33 mV allotted, and the positive terms at the peak to 7.10 mV of the 10 mV allotted (DR-9). The largest term is the offset at 3 sigma (5.5 mV), ahead of the finite gain (5.4 mV).
+The Rh term is -32.97 mV in the triangular limiting case and -0.17 mV for the profile's peak, and the M1 drive holds M1 at the Eq. 1 gate of 2.1576 V for 7.5 uA at tt, 27 C. At the two ss drive points the Eq. 1 gate takes VT and the change of mu Cox from M1's device fitted there: 1.7072 V at 3.0 V, -40 C (VT 0.986 V) and 1.8725 V at 3.0 V, 85 C (VT 0.748 V), against the 1.6814 V and 1.8381 V that the drive sweep finds for 7.5 uA. The allotment counts the offset at 3 sigma, the CMRR term at its larger end and the Rh term for the profile's peak. The magnitudes come to 16.90 mV of the 33 mV allotted, and the positive terms at the peak to 7.10 mV of the 10 mV allotted (DR-9). The largest term is the offset at 3 sigma (5.5 mV), ahead of the finite gain (5.4 mV).
+
+### 9.1 Invariants
+
+`make invariants` ran on this design on 2026-12-23 (`bin/golden invariants profiles/spectroscopy.profile`, eight benches at tt, 27 C, under five seconds on eight cores). The table gives each term, the budget's estimate, the isolating bench's figure and their ratio. Three terms and the three M1-drive points pass the band of 0.7 to 1.4; the other eight stand as listed misses in `invariants/misses`, with the reasons in short below.
+
+| Term | Budget (mV) | Bench (mV) | Ratio | State |
+|---|---|---|---|---|
+| Cgd and channel charge, one turn-off charge | +0.779 | +0.400 | 0.51 | listed miss |
+| drain capacitance | -1.785 | -0.100 | 0.06 | listed miss |
+| finite gain A0 | -5.384 | -3.673 | 0.68 | listed miss |
+| output reference Vo,cm | -0.123 | -0.135 | 1.09 | pass |
+| offset (sigma of 40 samples) | 1.835 | 1.604 | 0.87 | pass |
+| CMRR at input_min | -0.564 | -0.299 | 0.53 | listed miss |
+| CMRR at input_max | +0.061 | +0.010 | 0.17 | listed miss |
+| input coupling Cc | -1.835 | -0.973 | 0.53 | listed miss |
+| input capacitance Ci | 0 | +0.032 | none | listed miss |
+| finite OTA speed | +0.754 | -84.81 | -112 | listed miss |
+| M1 drive, tt, 27 C | 7.5 uA | 8.32 uA | 1.11 | pass |
+| M1 drive, ss, 3.0 V, -40 C | 7.5 uA | 6.37 uA | 0.85 | pass |
+| M1 drive, ss, 3.0 V, 85 C | 7.5 uA | 6.28 uA | 0.84 | pass |
+
+- The turn-off charge is the paper's Cox W L (1/3 + eta) on the gate step and a third of the channel charge. M1 turns off from saturation, where the model gives the drain the overlap and 40 % of the channel charge (xpart 0). That hand figure, 0.30 mV, is the bench's step at input_max.
+- Eq. 6 is the paper's upper limit. The drain junction of the model does not follow the channel, and the turn-off step moves by -0.040 mV per volt of held level.
+- At the slow peak the gate sits at 2.744 V, 0.556 V below vdd, not VT below it, because M1 still carries the current that the peak's curvature asks for.
+- The CMRR terms come from the servo's offsets at a 2.300 V gate. The slow peaks hold the gate between 2.71 V and 2.80 V. The offset's change with level at those gates has not yet been measured on its own.
+- The falling edge steps the pair's common source by 41.9 mV, not the 77 mV of the square-law Vgs(I) - Vgs(I/2). That step through the hold-side Cgs gives 1.0 mV, the bench's figure.
+- The refined Ci term is zero, which no ratio reaches. The paper's Eq. 13 gives 26.2 mV.
+- The current-mirror compensation makes the loop follow a ramp at V'imax 90 mV behind the input, a velocity error of about lambda Ch V'imax / gm of the pair (the hand figure in `tests/invariants.test` is within 25 %). Neither the budget's +0.754 mV nor the paper's Eq. 15 (-5.7 mV at the budget's gate slew) has that size or sign. This error falls at the limiting triangular peak. On the profile's CR-RC2 peak the slope is zero at the peak, and the extracted peak error at tt, 27 C is 6.85 mV in the sign-off runs of Section 10.
+
+The derivation notes are to give the refined forms, and the budget's allotment will follow them.
 
 ## 10 Results
 
