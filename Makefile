@@ -12,7 +12,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 # xschem needs a .xschem folder in HOME, which is empty in CI
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all constants sizes gain schematic picture benches layout yaml datasheet agree invariants test own-tests signoff clean
+.PHONY: all constants sizes gain schematic picture benches layout yaml datasheet agree invariants notes test own-tests signoff clean
 .DELETE_ON_ERROR:
 
 all: $(BUILD)/constants.tcl $(BUILD)/sizes.tcl $(BUILD)/$(NAME).spice $(BUILD)/$(NAME).gds $(BUILD)/$(NAME).lef benches
@@ -38,7 +38,7 @@ SIZE_SOURCES := $(filter-out golden/channel.tcl golden/datasheet.tcl golden/spec
 # bin/golden size fills the drawing xschem/channel.sch with the sizes
 # into NAME.sch, writes the symbol NAME.sym, and netlists NAME.sch with
 # xschem, for its draft and for the final sizes alike.
-$(BUILD)/sizes.tcl $(BUILD)/budget.md $(BUILD)/budget.csv \
+$(BUILD)/sizes.tcl $(BUILD)/budget.md $(BUILD)/budget.csv $(BUILD)/equations.txt \
 $(BUILD)/$(NAME).sch $(BUILD)/$(NAME).sym $(BUILD)/$(NAME).spice &: $(BUILD)/constants.tcl \
         profiles/$(NAME).profile profiles/$(NAME).drawn.tcl bin/golden \
         xschem/channel.sch $(SIZE_SOURCES) $(wildcard golden/decks/*.spice)
@@ -137,6 +137,17 @@ agree:
 own-tests:
 	tclsh tests/all.tcl
 
+# The derivation notes' sympy checks, and the notes' forms at the sized
+# channel's inputs, which tests/derivation.test holds the tool's results
+# to. NOTES_PYTHON is a python3 with sympy; .ci/run sets it when the
+# machine's python3 has none.
+NOTES_PYTHON ?= python3
+export NOTES_PYTHON
+
+notes: $(BUILD)/equations.txt
+	$(NOTES_PYTHON) notes/derivation.py
+	$(NOTES_PYTHON) notes/derivation.py --values $(BUILD)/equations.txt
+
 # Each budget term against the bench of invariants/ that isolates it, on
 # the sized channel's netlist. A term out of the band fails unless it is
 # a listed miss of invariants/misses, which is printed.
@@ -147,6 +158,7 @@ signoff: all
 	signoff run signoff/$(NAME).toml
 
 test: all yaml
+	$(MAKE) notes
 	$(MAKE) own-tests
 	$(MAKE) invariants
 	signoff run signoff/$(NAME).toml

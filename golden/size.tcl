@@ -267,6 +267,9 @@ proc golden::size::lambda {points m1 profile} {
     set ch [golden::constants::profile_value $profile hold_cap]
     set allowance [golden::constants::profile_value $profile cgp]
     set load [dict get $m1 load]
+    # C.9 in the general form that C.7's denominator gives (derivation
+    # notes, Section 3); the printed C.9 puts Eq. 2's limiting width for
+    # W, which M1's four units are not
     set bound [expr {$ch / $load}]
 
     set table {}
@@ -376,7 +379,11 @@ proc golden::size::rh {profile resistor omega} {
     }
 
     set accuracy [expr {$epsilon * $vdd / ($ch * $slope)}]
-    set stability [expr {4 / ($omega * $ch)}]
+    # Eq. 17 as the derivation notes give it (Appendix B): the damping of
+    # B.1, least at A0 gm Rh = 1, is sqrt(omega_a Ch Rh), so Rh >= 1 /
+    # (omega_a Ch). The paper prints 4 / (omega_a Ch), from B.2 with
+    # (1 + A0 gm Rh) under the root, which is not B.1's limit.
+    set stability [expr {1 / ($omega * $ch)}]
     set length [down [expr {($accuracy - $ends) / $per}]]
     if {$length <= 0} {
         refuse [format "the Eq. 18 bound %.0f Ohm is below the strip's ends" $accuracy]
@@ -477,15 +484,16 @@ proc golden::size::budget {profile constants m1 pair lambda gain rh} {
         value [expr {abs($cmrr_high) >= abs($cmrr_low) ? $cmrr_high : $cmrr_low}] \
         low $cmrr_low high $cmrr_high \
         note [format "%.3g V at input_min, %.3g V at input_max, from the servo's offsets" $cmrr_low $cmrr_high]]
+    set eq11 [expr {($peak - $base) * [dict get $pair cox] * $area * (2.0 / 3 + [dict get $pair eta]) / 2 / $ch}]
     dict set terms cc [dict create equation 11 bench "falling input edge after a held peak" \
-        value [dict get $pair coupling] \
+        value [dict get $pair coupling] paper $eq11 \
         note [format "refined: common-source step %.3f V through the hold-side Cgs; the paper's Eq. 11 with a %.1f V edge gives %.3g V" \
-            [dict get $pair step] [expr {$peak - $base}] \
-            [expr {($peak - $base) * [dict get $pair cox] * $area * (2.0 / 3 + [dict get $pair eta]) / 2 / $ch}]]]
+            [dict get $pair step] [expr {$peak - $base}] $eq11]]
+    set eq13 [expr {$peak * [dict get $pair cox] * $area / (3 * $ch)}]
     dict set terms ci [dict create equation 13 bench "slow peak at input_max" \
-        value 0.0 \
+        value 0.0 paper $eq13 \
         note [format "refined: the hold-side device stays saturated, so its gate charge moves only with the common-source step of the Cc term; the paper's Eq. 13 gives %.3g V" \
-            [expr {$peak * [dict get $pair cox] * $area / (3 * $ch)}]]]
+            $eq13]]
     set gate_load [expr {$cg + $ratio * [dict get $m1 load]}]
     set rate [expr {$ratio * [dict get $m1 current] / $gate_load}]
     dict set terms speed [dict create equation 15 bench "triangular peak at V'imax" \
@@ -790,6 +798,58 @@ proc golden::size::write_sizes {sizes lambda origins path source} {
             puts $channel [format "    %-5s %s" $device [list $text]]
         }
         puts $channel "\}"
+    }
+    close $channel
+}
+
+# Inputs and results of the sized equations, for the derivation notes'
+# sympy forms (notes/derivation.py --values), in SI units
+proc golden::size::write_equations {profile sized path source} {
+    set m1 [dict get $sized m1]
+    set pair [dict get $sized pair]
+    set rh [dict get $sized rh]
+    set ratio [dict get $sized ratio]
+    set worst [dict get $ratio points [dict get $ratio worst]]
+    set budget [dict get $sized budget]
+    set inputs [list \
+        vdd [golden::constants::profile_value $profile vdd] \
+        hold_cap [golden::constants::profile_value $profile hold_cap] \
+        slope_max [golden::constants::profile_value $profile slope_max] \
+        accuracy [golden::constants::profile_value $profile accuracy] \
+        input_max [golden::constants::profile_value $profile input_max] \
+        baseline [golden::constants::profile_value $profile baseline] \
+        shaping [expr {[golden::constants::profile_value $profile peaking_time] / 2}] \
+        m1_mu [dict get $m1 mu] m1_cox [dict get $m1 cox] m1_vt [dict get $m1 vt] m1_eta [dict get $m1 eta] \
+        m1_width [expr {[dict get $m1 units] * [dict get $m1 width] * 1e-6}] \
+        m1_length [expr {[dict get $m1 length] * 1e-6}] \
+        pair_avt [dict get $pair avt] pair_cox [dict get $pair cox] pair_eta [dict get $pair eta] \
+        pair_mucox [dict get $pair mucox] pair_length [expr {[dict get $pair length] * 1e-6}] \
+        pair_area [dict get $pair drawn_area] tail [dict get $pair tail] \
+        a0max [dict get $worst a0max] cgp [dict get $worst cgp] \
+        omega [expr {2 * acos(-1) * [dict get $rh pole]}] rh [dict get $rh value]]
+    set results [list \
+        eq1_gate [dict get $m1 vgate] \
+        eq2_width [expr {[dict get $m1 eq2_width] * 1e-6}] \
+        eq3_cgd [dict get $budget terms cgd value] \
+        eq10_sigma [dict get $pair sigma] \
+        eq11_paper [dict get $budget terms cc paper] \
+        eq11_refined [dict get $pair coupling] \
+        eq11_trade [dict get $pair trade] \
+        eq13_paper [dict get $budget terms ci paper] \
+        eq17_stability [dict get $rh stability] \
+        eq18_accuracy [dict get $rh accuracy] \
+        eq18_peak [dict get $rh shaped] \
+        c7_lambda [dict get $ratio needed] \
+        c9_bound [dict get $ratio bound]]
+    set channel [open $path w]
+    puts $channel "# Generated by bin/golden size from $source. Do not edit."
+    puts $channel "# Inputs of the sized equations and the tool's results, SI units; the"
+    puts $channel "# lambda and A0,max inputs are those of the point where C.7 binds."
+    foreach {name value} $inputs {
+        puts $channel [format "input %s %.17g" $name $value]
+    }
+    foreach {name value} $results {
+        puts $channel [format "result %s %.17g" $name $value]
     }
     close $channel
 }

@@ -290,12 +290,14 @@ test pair-no-avt {constants without the pair's Avt fail} -body {
 # Rh
 # ----------------------------------------------------------------------------
 # Eq. 18: 0.01 x 3.3 / (2 pF x 3.75e6) = 4400 Ohm. A strip of 1200 Ohm/um and
-# 300 Ohm of ends is 3.41 um long, 4392 Ohm. Eq. 17 at a 15 MHz pole:
-# 4 / (2 pi 15e6 x 2 pF) = 21221 Ohm, so the window is empty.
+# 300 Ohm of ends is 3.41 um long, 4392 Ohm. Eq. 17 in the derivation
+# notes' form at a 15 MHz pole: 1 / (2 pi 15e6 x 2 pF) = 5305.16 Ohm, so
+# the window is empty (the paper's printed 4 / (omega_a Ch) would be
+# 21221 Ohm).
 test rh-hand {Rh by hand, with an empty window reported} -body {
     set found [golden::size::rh $profile {per_um 1200 ends 300} [expr {2 * acos(-1) * 15e6}]]
     list [near [dict get $found accuracy] 4400] [dict get $found length] [near [dict get $found value] 4392] \
-        [near [dict get $found stability] 21220.66] [dict get $found window] [dict get $found stable] \
+        [near [dict get $found stability] 5305.165] [dict get $found window] [dict get $found stable] \
         [near [dict get $found triangular] -0.032940] [near [dict get $found shaped] -1.69750e-4]
 } -result {ok 3.41 ok ok empty 0 ok ok}
 
@@ -303,6 +305,14 @@ test rh-open {a fast pole opens the window} -body {
     set found [golden::size::rh $profile {per_um 1200 ends 300} 1e9]
     list [dict get $found window] [dict get $found stable]
 } -result {open 1}
+
+# The drawn 4392 Ohm against Eq. 17 bounds of 4391 and 4393 Ohm, that is
+# omega_a = 1 / (bound x 2 pF)
+test rh-stable-edge {Eq. 17 just under and just over the drawn Rh} -body {
+    set under [golden::size::rh $profile {per_um 1200 ends 300} [expr {1 / (4391 * 2e-12)}]]
+    set over [golden::size::rh $profile {per_um 1200 ends 300} [expr {1 / (4393 * 2e-12)}]]
+    list [dict get $under stable] [dict get $over stable]
+} -result {1 0}
 
 test rh-ends {a bound below the strip's ends fails} -body {
     refusal {golden::size::rh $profile {per_um 1200 ends 4500} 1e9}

@@ -9,7 +9,7 @@ The two commands below are run from the repository root.
 | Command | What it does |
 |---|---|
 | `make` | measures the process constants, sizes the channel and writes its error budget, fills the drawn xschem schematic with the sizes and writes its symbol and netlist, builds the layout (GDS) and LEF under `build/spectroscopy/`, and netlists the two testbench drawings into the sign-off decks under `build/benches/` |
-| `make test` | builds, writes and checks the CACE description of the channel, runs the project's own tests, runs the invariants (`make invariants`, Section 4.1) once, runs `signoff run signoff/spectroscopy.toml` once, compares the committed datasheet with that run's report, and prints `signoff/pending` |
+| `make test` | builds, writes and checks the CACE description of the channel, runs the sympy checks of the derivation notes (`make notes`, Section 4.2), runs the project's own tests, runs the invariants (`make invariants`, Section 4.1) once, runs `signoff run signoff/spectroscopy.toml` once, compares the committed datasheet with that run's report, and prints `signoff/pending` |
 
 `make datasheet` runs CACE on the extracted channel and rewrites the datasheet under `docs/datasheet/` (Section 6). It is not part of `make test`.
 
@@ -31,6 +31,7 @@ The build and the tests need the tools below, all found on the PATH, and the sky
 | netgen, KLayout | LVS and DRC, called by `signoff` |
 | tclsh 8.6 with tcllib | the generators and the tests |
 | GNU make, patch, rsync | build and fault copies |
+| python3 with sympy | the derivation notes' checks (`make notes`); `.ci/run` installs sympy from PyPI into `build/notes-venv` when the machine's python3 has none, and `NOTES_PYTHON` names that python |
 | python3 with venv, CACE 2 | the datasheet (`make datasheet`, outside CI); the make rule installs the cace package from PyPI into `build/cace-venv` on first use |
 
 `.ci/run` installs the Debian packages that are missing and then calls `make test`.
@@ -72,6 +73,10 @@ The budget gives each error term of the paper's Section 2.2 for the condition of
 | M1 drive (Eq. 1), at tt 27 C and at ss, 3.0 V, -40 C and 85 C | M1's current with its gate at the Eq. 1 gate of the point and its drain at input_max, against Ch V'imax |
 
 A term passes when the bench figure has the budget's sign and lies between 0.7 and 1.4 times it. A failure prints `invariant failed: TERM budget X bench Y` and the command exits 1. A term that the budget's form does not bring into that band stands in `invariants/misses` with both figures and the reason; it is printed as a listed miss and does not fail the command, while a listed miss whose figures move by more than 2 % (or 2 uV), or that passes, fails it until the list is written again. The M1-drive comparison may not be listed. Each run writes `build/NAME/invariants/invariants.csv`. `tests/invariants.test` compares each kind of bench figure with a hand calculation on the built channel, and the electron_mobility fault of the specification, a patch that takes the mobility of Eq. 2 and the Eq. 1 gate from the nfet constants, must make `make invariants` print `invariant failed`.
+
+### 4.2 Derivation notes
+
+`notes/derivation.md` rederives the paper's Eq. 16 and Appendices A, B and C, and the Section 2.2 equations that the sizing uses. Each step states its assumption, and each approximation is given as a limit or as the leading term of a series. `notes/derivation.py` checks each step in sympy and stops at the first that fails, naming it (`make notes`, about two seconds). Where the paper's printed text or its references depart from the derivation, the notes give both forms, and the sizing code follows the notes. The one place where that changes a figure is Eq. 17, which the sizing reports as Rh >= 1 / (omega_a Ch) in place of the printed 4 / (omega_a Ch). `bin/golden size` writes the inputs and results of its equations to `build/NAME/equations.txt`. `notes/derivation.py --values` evaluates the notes' forms at those inputs, and `tests/derivation.test` holds every result within 1e-9 relative of them. The same test applies three deliberate mutations of the notes' forms (`tests/cases/derivation/`) to a copy of the script and requires each to fail at its step.
 
 ## 5 Views
 
@@ -122,6 +127,7 @@ The table below gives the folders.
 | layout/ | Magic Tcl layout generator |
 | benches/ | sign-off decks (netlisted from the testbench drawings) and the edge bench |
 | invariants/ | the isolating benches of the budget terms and the listed misses |
+| notes/ | derivation notes and their sympy checks |
 | signoff/ | configuration, locked limits copy, pending list |
 | tests/ | tcltest suites, `cases/` written here, `fixtures/` taken from elsewhere, `faults/` patches |
 | docs/ | sizing note, its study scripts (`docs/sizing/`, run outside CI), review table, the schematic's picture and the datasheet (`docs/datasheet/`) |

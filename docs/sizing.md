@@ -76,7 +76,7 @@ The 40-sample mismatch run gives 2.6 mV to 2.8 mV of error sigma at the three pe
 
 ## 6 Rh and Ch
 
-Eq. 18 bounds Rh below epsilon VDD / (Ch V'imax) = 0.033 / 7.5e-6 = 4.4 kOhm, and the sizing takes the longest strip under it, one res_high_po_0p35 strip of 3.45 um (4396 Ohm at tt). Eq. 17 asks for Rh > 4 / (omega_a Ch) with omega_a the OTA's dominant pole at `gate`, 2 pi x 25.1 MHz at ss, 85 C, the least of the nine points, so 12.7 kOhm. The window is empty, which the plan expects, because the current-mirror compensation carries the stability. The Rh term is -33.0 mV for a triangular peak at V'imax (the Eq. 18 limiting case) and -0.17 mV for the profile's CR-RC2 peak, -A tau^2 / (4 tau_s^2) with A = 2.2 V, tau = Ch Rh and tau_s = 0.5 us. Ch is one cap_mim_m3_1 array of four units of 15.7 um by 15.7 um, 2.01 pF, drawn and not sized from the profile.
+Eq. 18 bounds Rh below epsilon VDD / (Ch V'imax) = 0.033 / 7.5e-6 = 4.4 kOhm, and the sizing takes the longest strip under it, one res_high_po_0p35 strip of 3.45 um (4396 Ohm at tt). Eq. 17 as the derivation notes give it (Section 2 of the notes) asks for Rh >= 1 / (omega_a Ch), with omega_a the OTA's dominant pole at `gate`: 2 pi x 25.1 MHz at ss, 85 C, the least of the nine points, so 3.16 kOhm. The window from 3.16 to 4.40 kOhm is open, and the strip lies in it. The paper's printed form, 4 / (omega_a Ch) = 12.7 kOhm, would leave the window empty. That case is reported, not refused, because the current-mirror compensation carries the stability. The Rh term is -33.0 mV for a triangular peak at V'imax (the Eq. 18 limiting case) and -0.17 mV for the profile's CR-RC2 peak, -A tau^2 / (4 tau_s^2) with A = 2.2 V, tau = Ch Rh and tau_s = 0.5 us. Ch is one cap_mim_m3_1 array of four units of 15.7 um by 15.7 um, 2.01 pF, drawn and not sized from the profile.
 
 ## 7 Reset and readout
 
@@ -146,7 +146,7 @@ The sizing writes the ten error terms of the paper's Section 2.2 to `build/spect
 | input capacitance Ci | 13 | slow peak at input_max | 0 |
 | finite OTA speed | 15 | triangular peak at V'imax | +0.754 |
 
-The M1 terms take the gate step from the Eq. 1 gate (2.158 V) to vdd, Vhp = 2.5 V and xi at that drain. The first term of Eq. 9, (Vgp - Vo,cm) / A0, is split at vdd, where the pull-up leaves `gate` when the OTA's output current is zero. The finite-gain part is -VT / A0,max (the gate must fall from vdd by about M1's threshold before M1 conducts), and the output-reference part is (vdd - Vo,cm) / A0,max, with Vo,cm = 3.319 V taken from the input offset that the servo of Section 4.1 needs to hold `gate` 1 V below vdd. The CMRR term is the change of that offset from the 1.5 V input to input_min (-0.56 mV) and to input_max (+0.06 mV). The Cc term is the refined coupling of Section 5, and the Ci term is zero because the hold-side device stays saturated at input_max (Section 8.2), so its gate charge moves only with the common-source step that the Cc term counts. The paper's forms of Eqs. 11 and 13 give 26 mV each. The speed term is V'imax times the time that the mirror's full-slope current, lambda Ch V'imax on Cg + lambda Cox W L (1/3 + eta), takes to raise `gate` by M1's overdrive, and it is taken as positive because M1 keeps charging Ch until it is off. The paper prints Eq. 15 with a minus sign, and the derivation notes are to settle it.
+The M1 terms take the gate step from the Eq. 1 gate (2.158 V) to vdd, Vhp = 2.5 V and xi at that drain. The first term of Eq. 9, (Vgp - Vo,cm) / A0, is split at vdd, where the pull-up leaves `gate` when the OTA's output current is zero. The finite-gain part is -VT / A0,max (the gate must fall from vdd by about M1's threshold before M1 conducts), and the output-reference part is (vdd - Vo,cm) / A0,max, with Vo,cm = 3.319 V taken from the input offset that the servo of Section 4.1 needs to hold `gate` 1 V below vdd. The CMRR term is the change of that offset from the 1.5 V input to input_min (-0.56 mV) and to input_max (+0.06 mV). The Cc term is the refined coupling of Section 5, and the Ci term is zero because the hold-side device stays saturated at input_max (Section 8.2), so its gate charge moves only with the common-source step that the Cc term counts. The paper's forms of Eqs. 11 and 13 give 26 mV each. The speed term is V'imax times the time that the mirror's full-slope current, lambda Ch V'imax on Cg + lambda Cox W L (1/3 + eta), takes to raise `gate` by M1's overdrive, and it is taken as positive because M1 keeps charging Ch until it is off. The paper prints Eq. 15 with a minus sign. The derivation notes (Section 6) leave the sign open, because the speed invariant's -84.8 mV on a triangular peak has the size of neither form (Section 9.1).
 
 The Rh term is -32.97 mV in the triangular limiting case and -0.17 mV for the profile's peak, and the M1 drive holds M1 at the Eq. 1 gate of 2.1576 V for 7.5 uA at tt, 27 C. At the two ss drive points the Eq. 1 gate takes VT and the change of mu Cox from M1's device fitted there: 1.7072 V at 3.0 V, -40 C (VT 0.986 V) and 1.8725 V at 3.0 V, 85 C (VT 0.748 V), against the 1.6814 V and 1.8381 V that the drive sweep finds for 7.5 uA. The allotment counts the offset at 3 sigma, the CMRR term at its larger end and the Rh term for the profile's peak. The magnitudes come to 16.90 mV of the 33 mV allotted, and the positive terms at the peak to 7.10 mV of the 10 mV allotted (DR-9). The largest term is the offset at 3 sigma (5.5 mV), ahead of the finite gain (5.4 mV).
 
