@@ -463,11 +463,11 @@ proc golden::constants::card {library name device length width wanted deck} {
 # Decks
 # ------------------------------------------------------------------
 
-proc golden::constants::fill {file tokens} {
+proc golden::constants::fill {file tokens {folder golden/decks}} {
     variable root
-    set path [file join $root golden decks $file]
+    set path [file join $root $folder $file]
     if {![file readable $path]} {
-        refuse golden/decks/$file "deck template is missing"
+        refuse $folder/$file "deck template is missing"
     }
     set channel [open $path]
     set text [read $channel]
@@ -479,7 +479,7 @@ proc golden::constants::fill {file tokens} {
     }
     set text [string map $mapping $text]
     if {[regexp {@[A-Z_0-9]+@} $text left]} {
-        refuse golden/decks/$file "token $left is not filled"
+        refuse $folder/$file "token $left is not filled"
     }
     return $text
 }
@@ -524,6 +524,20 @@ proc golden::constants::run {name folder file tokens blocks expect} {
     dict set tokens steps [join $steps \n]
     return [dict create name $name folder [file join $folder $name] \
         deck [fill $file $tokens] expect $expect template golden/decks/$file]
+}
+
+# Square-law fit of one device of a sweep run, from its gate voltages
+# and drain currents turned into magnitudes
+proc golden::constants::sweep_fit {results run id polarity source width length window} {
+    set magnitudes {}
+    foreach gate [figure $results $run gate_$id] {
+        lappend magnitudes [expr {$polarity*($gate - $source)}]
+    }
+    set currents {}
+    foreach current [figure $results $run drain_$id] {
+        lappend currents [expr {-$polarity*$current}]
+    }
+    return [fit $magnitudes $currents $width $length $window "[deck_of $run] ($id)"]
 }
 
 # Deck path of a run as the runner names it
@@ -675,16 +689,8 @@ proc golden::constants::measure {profile folder args} {
         lassign [rails $polarity $vdd] source
         foreach length $lengths {
             set id [id $device $length]
-            set magnitudes {}
-            foreach gate [figure $results $sweep gate_$id] {
-                lappend magnitudes [expr {$polarity*($gate - $source)}]
-            }
-            set currents {}
-            foreach current [figure $results $sweep drain_$id] {
-                lappend currents [expr {-$polarity*$current}]
-            }
-            set line [fit $magnitudes $currents [dict get $entry width] $length \
-                [dict get $entry window] "[deck_of $sweep] ($id)"]
+            set line [sweep_fit $results $sweep $id $polarity $source [dict get $entry width] \
+                $length [dict get $entry window]]
             dict set fitted $device $length $line
             foreach {key unit} {mu_cox A/V2 vt V} {
                 dict set measured devices $device $length $key [dict merge \
@@ -872,16 +878,8 @@ proc golden::constants::measure {profile folder args} {
             set point [string range [dict get $run name] 4 end]
             set supply [dict get $supplies $point]
             lassign [rails $polarity $supply] source
-            set magnitudes {}
-            foreach gate [figure $results $run gate_$id] {
-                lappend magnitudes [expr {$polarity*($gate - $source)}]
-            }
-            set currents {}
-            foreach current [figure $results $run drain_$id] {
-                lappend currents [expr {-$polarity*$current}]
-            }
-            set line [fit $magnitudes $currents [dict get $entry width] $m1_length \
-                [dict get $windows $point] "[deck_of $run] ($id)"]
+            set line [sweep_fit $results $run $id $polarity $source [dict get $entry width] \
+                $m1_length [dict get $windows $point]]
             dict set measured drive $point fit [dict create mu_cox [round [dict get $line mu_cox]] \
                 vt [round [dict get $line vt]] window [dict get $windows $point] \
                 deck [dict get $run template] run [dict get $run name]]

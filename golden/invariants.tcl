@@ -77,14 +77,19 @@ proc golden::invariants::refuse {message} {
 # Budget and listed misses
 # ------------------------------------------------------------------
 
-# Rows of budget.csv: term -> value in SI units
-proc golden::invariants::read_budget {path} {
+proc golden::invariants::text_of {path what} {
     if {![file readable $path]} {
-        refuse "cannot read the budget $path"
+        refuse "cannot read $what $path"
     }
     set channel [open $path]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# Rows of budget.csv: term -> value in SI units
+proc golden::invariants::read_budget {path} {
+    set text [text_of $path "the budget"]
     set rows {}
     set number 0
     set header 0
@@ -118,12 +123,7 @@ proc golden::invariants::read_budget {path} {
 
 # invariants/misses: one term a line, "TERM budget X bench Y REASON"
 proc golden::invariants::read_misses {path} {
-    if {![file readable $path]} {
-        refuse "cannot read the listed misses $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [text_of $path "the listed misses"]
     set misses {}
     set number 0
     foreach line [split $text \n] {
@@ -268,22 +268,10 @@ proc golden::invariants::cell {text} {
 # Decks
 # ------------------------------------------------------------------
 
+# A bench of invariants/ with its tokens filled, as the tool fills its decks
 proc golden::invariants::fill {file tokens} {
-    variable root
-    set path [file join $root invariants $file]
-    if {![file readable $path]} {
-        refuse "bench invariants/$file is missing"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set mapping {}
-    dict for {token value} $tokens {
-        lappend mapping @[string toupper $token]@ $value
-    }
-    set text [string map $mapping $text]
-    if {[regexp {@[A-Z_0-9]+@} $text left]} {
-        refuse "token $left of invariants/$file is not filled"
+    if {[catch {golden::constants::fill $file $tokens invariants} text]} {
+        refuse $text
     }
     return $text
 }
