@@ -12,7 +12,7 @@
 package require Tcl 8.6
 package require math::statistics
 
-foreach source {checks runner constants netlist gain} {
+foreach source {checks runner constants netlist gain views} {
     if {[info commands ::golden::${source}::*] eq ""} {
         source [file join [file dirname [file normalize [info script]]] $source.tcl]
     }
@@ -77,13 +77,11 @@ proc golden::invariants::refuse {message} {
 # Budget and listed misses
 # ------------------------------------------------------------------
 
+# A file's text, read as the views command reads its own
 proc golden::invariants::text_of {path what} {
-    if {![file readable $path]} {
-        refuse "cannot read $what $path"
+    if {[catch {golden::views::slurp $path} text]} {
+        refuse "$what: $text"
     }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
     return $text
 }
 

@@ -76,7 +76,7 @@ A term passes when the bench figure has the budget's sign and lies between 0.7 a
 
 ### 4.2 Derivation notes
 
-`notes/derivation.md` rederives the paper's Eq. 16 and Appendices A, B and C, and the Section 2.2 equations that the sizing uses. Each step states its assumption, and each approximation is given as a limit or as the leading term of a series. `notes/derivation.py` checks each step in sympy and stops at the first that fails, naming it (`make notes`, about two seconds). Where the paper's printed text or its references depart from the derivation, the notes give both forms, and the sizing code follows the notes. The one place where that changes a figure is Eq. 17, which the sizing reports as Rh >= 1 / (omega_a Ch) in place of the printed 4 / (omega_a Ch). `bin/golden size` writes the inputs and results of its equations to `build/NAME/equations.txt`. `notes/derivation.py --values` evaluates the notes' forms at those inputs, and `tests/derivation.test` holds every result within 1e-9 relative of them. The same test applies three deliberate mutations of the notes' forms (`tests/cases/derivation/`) to a copy of the script and requires each to fail at its step.
+`notes/derivation.md` rederives the paper's Eq. 16 and Appendices A, B and C, and the Section 2.2 equations that the sizing uses. Each step states its assumption, and each approximation is given as a limit or as the leading term of a series. `notes/derivation.py` checks each step in sympy and stops at the first that fails, naming it (`make notes`, 3.4 s on two cores on 2026-12-23). Where the paper's printed text or its references depart from the derivation, the notes give both forms, and the sizing code follows the notes. The one place where that changes a figure is Eq. 17, which the sizing reports as Rh >= 1 / (omega_a Ch) in place of the printed 4 / (omega_a Ch). `bin/golden size` writes the inputs and results of its equations to `build/NAME/equations.txt`. `notes/derivation.py --values` evaluates the notes' forms at those inputs, and `tests/derivation.test` holds every result within 1e-9 relative of them. The same test applies three deliberate mutations of the notes' forms (`tests/cases/derivation/`) to a copy of the script and requires each to fail at its step.
 
 ## 5 Views
 

@@ -60,7 +60,7 @@ Section 2.3.2 of the paper calls the stability condition "(19)" and, in its exam
 
 **C.8 (step C.8).** C.7 with W taken from Eq. 2 (Cox W L / Ch = 2 V'imax L^2 / (mu (VDD - VT)^2)) is C.8 for any eta. The paper writes eta = 1/5. The text says "from Eq. (3)", but the substitution is Eq. 2's. C.8 also prints mu_E for the hole mobility mu_p.
 
-**C.9 (step C.9).** C.7 holds while its denominator is positive, A0,max < Ch / (Cox W L (1/3 + eta)). With Eq. 2 that is C.9 as printed (V_D for VDD). M1 is drawn at four units of the kit's least size rather than at Eq. 2's limiting width. The sizing code therefore takes the general form, 1761 on this design.
+**C.9 (step C.9).** C.7 holds while its denominator is positive, A0,max < Ch / (Cox W L (1/3 + eta)). With Eq. 2 that is C.9 as printed (V_D for VDD). M1 is drawn at four units of the kit's least size rather than at Eq. 2's limiting width. The sizing code therefore takes the general form, 1761 on this design (`bin/golden size` of 2026-12-23).
 
 ## 4 Section 2.2 equations that the code uses
 
@@ -70,7 +70,7 @@ Section 2.3.2 of the paper calls the stability condition "(19)" and, in its exam
 
 **Eq. 10 (step Eq. 10).** Avt as the constants define it, the sigma of a pair's Vgs difference times the root of one device's area. Eq. 10 at that area gives back the sigma.
 
-**Eqs. 11 and 13 (step Eqs. 11 and 13).** The gate charge of a square-law channel, (2/3) W L Cox (a^3 - b^3) / (a^2 - b^2) with a and b the overdrives at the source and drain ends, gives Cgs = (2/3) Cox W L in saturation (b = 0) and a total gate capacitance of Cox W L in the linear region at Vds = 0 (b to a). Eq. 11: the two input devices' Cgs, overlap eta added, are in series through the common source, Cc = Cgs / 2, to first order in Cc / Ch. Eq. 13: the gate capacitance grows by (1/3) Cox W L when the input device leaves saturation for the linear region. Both give 26.2 mV for the spectroscopy pair at a 2.2 V edge and a 2.5 V hold.
+**Eqs. 11 and 13 (step Eqs. 11 and 13).** The gate charge of a square-law channel, (2/3) W L Cox (a^3 - b^3) / (a^2 - b^2) with a and b the overdrives at the source and drain ends, gives Cgs = (2/3) Cox W L in saturation (b = 0) and a total gate capacitance of Cox W L in the linear region at Vds = 0 (b to a). Eq. 11: the two input devices' Cgs, overlap eta added, are in series through the common source, Cc = Cgs / 2, to first order in Cc / Ch. Eq. 13: the gate capacitance grows by (1/3) Cox W L when the input device leaves saturation for the linear region. Both give 26.2 mV for the spectroscopy pair at a 2.2 V edge and a 2.5 V hold (`bin/golden size` of 2026-12-23).
 
 **Refined coupling and the pair's trade (step Eqs. 10 and 11 refined).** The hold-side device of a single native pair pins the common source. When the input side turns off, the common source steps by Vgs(I) - Vgs(I/2), which in the square law is L sqrt(2 / (mu Cox)) (sqrt I - sqrt(I/2)) / sqrt(A). This reaches Ch through the hold-side Cgs. The offset Avt / sqrt(A) plus a coupling c sqrt(A) is least at A = Avt / c, the area that `golden::size::pair` calls the trade. The invariants measure the step at 41.9 mV against the square law's 77 mV (listed miss cc). The sizing keeps the square-law form until a moderate-inversion form is derived.
 
