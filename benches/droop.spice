@@ -18,9 +18,9 @@ Cload out vss 1p m=1
 * gives in 10 us.
 .option gmin=1e-15 reltol=1e-5
 
-* ----------------------------------------------------------------------------
+* ------------------------------------------------------------------
 * Pulses and timing
-* ----------------------------------------------------------------------------
+* ------------------------------------------------------------------
 .param base     = 0.3
 .param peaking  = 1u
 .param tau      = {peaking/2}

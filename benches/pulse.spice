@@ -20,9 +20,9 @@ Cload out vss 1p m=1
 
 .param vdd=3.3
 
-* ----------------------------------------------------------------------------
+* ------------------------------------------------------------------
 * Pulse train
-* ----------------------------------------------------------------------------
+* ------------------------------------------------------------------
 .param base     = 0.3
 .param peaking  = 1u
 .param tau      = {peaking/2}

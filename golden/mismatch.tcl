@@ -1,6 +1,6 @@
-# ============================================================================
-# mismatch.tcl  pair mismatch constant Avt of each sized device
-# ============================================================================
+# ------------------------------------------------------------------
+# mismatch.tcl -- pair mismatch constant Avt of each sized device
+# ------------------------------------------------------------------
 
 package require Tcl 8.6
 package require math::statistics
@@ -50,9 +50,9 @@ proc golden::mismatch::value {text what deck {code {GOLDEN MISMATCH}}} {
     return $parsed
 }
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Statistics
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Returns a dict with the sample sigma and the mean of the differences.
 proc golden::mismatch::spread {differences count deck} {
     variable offset_limit
@@ -116,9 +116,9 @@ proc golden::mismatch::predict {avt area} {
     expr {$avt/sqrt($area)}
 }
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Decks and runs
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 proc golden::mismatch::deck_file {device} {
     return [file join golden decks mismatch_$device.spice]
 }
@@ -160,9 +160,9 @@ proc golden::mismatch::job {device width length seed folder vdd} {
         expect diff seed $seed
 }
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Measurement
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 proc golden::mismatch::measure {profile folder args} {
     variable plan
     variable samples

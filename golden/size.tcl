@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# size.tcl -- sizes of M1, Mg, the input pair and Rh, and the budget
+# size.tcl -- M1, Mg, input pair and Rh sizes, error budget
 # ------------------------------------------------------------------
 
 package require Tcl 8.6

@@ -1,6 +1,6 @@
 M1 drive at the gate that Eq. 1 predicts
 * ------------------------------------------------------------------
-* drive.spice -- M1's current at the Eq. 1 gate, drain at input_max
+* drive.spice -- M1's current at Eq. 1 gate, drain at input_max
 * ------------------------------------------------------------------
 * Stand-ins of this bench only: ideal sources hold the gate at the Eq. 1
 * gate of the drive point and the sense node, M1's drain, at input_max.

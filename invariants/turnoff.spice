@@ -1,6 +1,6 @@
 Turn-off charge of M1 at two held levels
 * ------------------------------------------------------------------
-* turnoff.spice -- M1's gate stepped to vdd in 1 ps at a held level
+* turnoff.spice -- M1's gate stepped to vdd in 1 ps
 * ------------------------------------------------------------------
 * Stand-ins of this bench only: an ideal source drives the gate in place
 * of the OTA, and a 0 V source shorts Rh so that its drop does not move

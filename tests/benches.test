@@ -1,15 +1,15 @@
-# ============================================================================
-# benches.test  pulse and droop benches against behavioural stand-ins
-# ============================================================================
+# ------------------------------------------------------------------
+# benches.test -- pulse and droop benches against behavioural stand-ins
+# ------------------------------------------------------------------
 
 package require tcltest 2.5
 namespace import ::tcltest::*
 
 source [file join [file dirname [file normalize [info script]]] lib bench.tcl]
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Helpers
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 proc pulse {case params expected {standin standin.spice}} {
     bench::compare [bench::run $case pulse.spice $standin $params] $expected
 }
@@ -22,9 +22,9 @@ proc droop {case params expected {standin standin.spice}} {
 # other than the 10 uA drawn through ibias.
 set ibias 10e-6
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Held error
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 test pulse-clean {ideal detector gives zero error, overshoot and INL} \
     -constraints [bench::constraint pulse-clean] -body {
     pulse pulse-clean {} [dict create \
@@ -76,9 +76,9 @@ test pulse-error-largest-high {largest error at the 2.5 V pulse, negative} \
         overshoot 0  inl 0  out_gain_min 0.9]
 } -result {}
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Overshoot
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # The bump is full at the peak and decays with 0.5 us, so 5 us later it has
 # fallen by exp(-10) and the held error is below the 20 uV floor.
 test pulse-overshoot-over {10.5 mV bump that decays to the held value} \
@@ -95,9 +95,9 @@ test pulse-overshoot-offset {bump on top of a -5 mV held error} \
         overshoot [expr {$bump + $offset}]  error_max [expr {abs($offset)}]  error_1v5 $offset]
 } -result {}
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Linearity
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # With e(v) = c*v^2 and u = v - 1.5, v^2 = u^2 + 3u + 2.25. The line takes the
 # 3u + 2.25 part and the mean of u^2 (0.5), since the sum of u^3 is zero. The
 # residuals c*(u^2 - 0.5) are c*(0.5, -0.25, -0.5, -0.25, 0.5), so INL = 0.5*c.
@@ -113,9 +113,9 @@ test pulse-inl {quadratic error, least-squares deviation by hand} \
         overshoot [expr {$c*2.5*2.5}]]
 } -result {}
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Supply current
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 test pulse-idd-inside {289 uA quiescent plus the bias reference} \
     -constraints [bench::constraint pulse-idd-inside] -body {
     pulse pulse-idd-inside {standin_idd 289e-6} [dict create idd [expr {289e-6 + $ibias}]]
@@ -140,9 +140,9 @@ test pulse-idd-train {train average above the quiescent current} \
         idd [expr {$k*$average + $ibias}]]
 } -result {}
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Readout
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # out = 0.05 + 0.9*h - 0.02*h^2 has slope 0.9 - 0.02*(h1 + h2) between two
 # held values, smallest for the pair 2.5 V and 2.0 V.
 test pulse-out-gain {curved follower, smallest incremental gain} \
@@ -151,9 +151,9 @@ test pulse-out-gain {curved follower, smallest incremental gain} \
         out_gain_min [expr {0.9 - 0.02*(2.5 + 2.0)}]  error_max 0]
 } -result {}
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Reset and dead channels
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Without reset every pulse holds 2.5 V, so the falling train shows errors of
 # 2.5 - Vpeak. The held values are equal, so the line through them is flat
 # and out_gain_min is undefined.
@@ -176,9 +176,9 @@ test pulse-dead-hold {hold never rises} \
         [bench::compare $result {out_gain_min 0.9}]
 } -result {{} {out_gain_min missing}}
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Broken inputs
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 test pulse-no-hold-net {missing hold net fails every hold figure} \
     -constraints [bench::constraint pulse-no-hold-net] -body {
     set problems [pulse pulse-no-hold-net {} \
@@ -200,9 +200,9 @@ test bench-missing {a missing bench file is an error} \
     bench::run bench-missing absent.spice standin.spice
 } -returnCodes error -result {no such file: absent.spice}
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Droop
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 test droop-clean {ideal hold has no droop} \
     -constraints [bench::constraint droop-clean] -body {
     droop droop-clean {} {droop 0 droop_0v5 0 droop_2v5 0}

@@ -1,6 +1,6 @@
-# ============================================================================
-# checks.test  comparisons, their report and the listed misses
-# ============================================================================
+# ------------------------------------------------------------------
+# checks.test -- comparisons, their report and the listed misses
+# ------------------------------------------------------------------
 
 package require tcltest 2.5
 namespace import ::tcltest::*
@@ -10,9 +10,9 @@ set cases [file join $root tests cases checks]
 set work  [file join $root build checkstest]
 source [file join $root golden checks.tcl]
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Helpers
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 proc entry {status measured reference} {
     dict create measured $measured reference $reference ratio 1 status $status about {} deck d.spice
 }
@@ -48,9 +48,9 @@ proc report {checks listed} {
     list $count $lines
 }
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Comparison
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 test check-inside-low {ratio 0.71 passes} -body {
     status 0.71 1.0
 } -result pass
@@ -114,9 +114,9 @@ test check-garbled-measured {a measured value that is not a number raises} -body
 } -result {{{GOLDEN CHECK} 1} {{GOLDEN CHECK} 1}}
 
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Report
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 test checks-all-pass {passing checks print nothing and count nothing} -body {
     report [dict create cox [entry pass 1 1] eta [entry pass 2 2]] {}
 } -result {0 {}}
@@ -144,9 +144,9 @@ test checks-no-status {a check without its status is refused} -body {
     set message
 } -result {check cox has no status}
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Miss list
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 test checks-misses-absent {an absent miss list lists nothing} -body {
     golden::checks::misses [file join $cases absent.misses]
 } -result {}

@@ -1,6 +1,6 @@
-# ============================================================================
-# constants.test  square-law fit, drive crossing, cards, output
-# ============================================================================
+# ------------------------------------------------------------------
+# constants.test -- square-law fit, drive crossing, cards, output
+# ------------------------------------------------------------------
 
 package require tcltest 2.5
 namespace import ::tcltest::*
@@ -11,9 +11,9 @@ source [file join $root golden constants.tcl]
 set cases [file join $root tests cases constants]
 set work  [file join $root build scratch-constants tests]
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Helpers
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Runs a script that must raise. Returns the error code and whether the
 # message names the deck, or "no error".
 proc refusal {script deck} {
@@ -81,9 +81,9 @@ proc same {first second} {
     expr {[list {*}$first] eq [list {*}$second]}
 }
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Square-law fit
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 test fit-recovers {synthetic square law gives mu Cox and VT back within 1 %} -body {
     lassign [square_law 4.0e-5 0.8 10 0.5] gates currents
     set line [golden::constants::fit $gates $currents 10 0.5 {1.2 1.6} fit.spice]
@@ -190,9 +190,9 @@ test fit-window-garbled {a window that is not two voltages is refused} -body {
         [refusal {golden::constants::fit $gates $currents 10 0.5 {1.2 high} window.spice} window.spice]
 } -result {{{GOLDEN CONSTANTS} 1} {{GOLDEN CONSTANTS} 1} {{GOLDEN CONSTANTS} 1}}
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Drive crossing
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 test crossing-square-law {crossing of a square law lands on the exact root} -body {
     lassign [square_law 3.0e-5 0.9 1.68 0.5 0 3.3 0.005] gates currents
     set found [golden::constants::crossing $gates $currents 7.5e-6 drive.spice]
@@ -240,9 +240,9 @@ test crossing-unequal {lists of unequal length are refused} -body {
     refusal {golden::constants::crossing {0.0 0.5 1.0} {1e-9 9e-6} 7.5e-6 short.spice} short.spice
 } -result {{GOLDEN CONSTANTS} 1}
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Junction formula
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # permod 1: the sidewall away from the gate is the perimeter less W
 test junction-by-hand {area, sidewall and gate-edge terms at 1.8 V} -body {
     set card {cjs 7.4e-4 mjs 0.34 pbs 0.66 cjsws 1e-10 mjsws 0.25 pbsws 1.0
@@ -262,9 +262,9 @@ test junction-missing {a card without cjswgs raises} -body {
     refusal {golden::constants::junction $card 2.9e-12 2e-5 1e-5 1.8 junction.spice} junction.spice
 } -result {{GOLDEN CHECK} 1}
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Model cards
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 test card-short-bin {L = 0.5 um takes the second bin} -body {
     set card [golden::constants::card [file join $cases kit.lib.spice] tt nfet_case 0.5 10 \
         {toxe cgdo cjs tiny} card.spice]
@@ -321,9 +321,9 @@ test card-no-library {a missing library file raises} -body {
     refusal {golden::constants::card [file join $cases nokit.lib.spice] tt nfet_case 0.5 10 {toxe} card.spice} card.spice
 } -result {{GOLDEN CHECK} 1}
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Deck templates
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 test template-unfilled {a token left unfilled is refused} -body {
     refusal {golden::constants::run sweep $work sweep.spice {library x corner tt temp 27 vdd 3.3} {} {}} sweep.spice
 } -result {{GOLDEN CONSTANTS} 1}
@@ -344,9 +344,9 @@ test template-block {a block adds its netlist and its control lines} -body {
         [string match "*sweep_device.spice*" $deck]
 } -result {1 1 1 0}
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Output file
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 test write-round-trip {the written file sources back to the same dict} -setup {
     file mkdir $work
 } -body {
@@ -391,9 +391,9 @@ test write-not-a-dict {a value that is not a dict is refused} -body {
     refusal {golden::constants::write {a b c} [file join $work odd.tcl] profile} odd.tcl
 } -result {{GOLDEN CONSTANTS} 1}
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Measurement
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 set profile {
     name spectroscopy  slope_max 3.75e6  hold_cap 2.0e-12  accuracy 0.01  vdd 3.3
     cgp 50e-15  input_min 0.5  input_max 2.5  baseline 0.3  peaking_time 1.0e-6

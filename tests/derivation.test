@@ -1,7 +1,6 @@
-# ============================================================================
-# derivation.test  sympy checks of the derivation notes, and the tool's
-#                  equations against the notes' forms
-# ============================================================================
+# ------------------------------------------------------------------
+# derivation.test -- sympy checks and the tool's equations against the notes
+# ------------------------------------------------------------------
 
 package require tcltest 2.5
 namespace import ::tcltest::*
@@ -83,9 +82,9 @@ proc differences {ours theirs tolerance} {
     return $differ
 }
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # The steps
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 test steps-hold {every step of the notes holds} -body {
     lassign [notes $script] status output
     list $status [lindex [split [string trim $output] \n] end]
@@ -106,9 +105,9 @@ test mutation-peak {a sign turned in the CR-RC2 peak term fails at that step} -b
     list $status [lindex [split [string trim $output] \n] end]
 } -result {1 {derivation: step Eq. 18 lag and peak failed}}
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Values and the comparison
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 test values-missing-file {a missing inputs file fails} -body {
     lindex [notes $script --values [file join $cases none.txt]] 0
 } -result 1

@@ -1,6 +1,6 @@
-# ============================================================================
-# edge.test  pulse bench with the poly edge capacitance, on a stand-in
-# ============================================================================
+# ------------------------------------------------------------------
+# edge.test -- pulse bench with poly edge capacitance, on a stand-in
+# ------------------------------------------------------------------
 
 package require tcltest 2.5
 namespace import ::tcltest::*
@@ -71,9 +71,9 @@ proc within {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
 }
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Figures come through
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # A constant +10 mV error is held at every peak, and the stand-in then
 # sits 10 mV above each peak, so overshoot reads 10 mV as well.
 test edge-standin {the stand-in's figures come through with the edge capacitors in} -body {
@@ -88,9 +88,9 @@ test edge-past-limit {an error just past the peak error limit is printed as it i
     list $status [within [dict get $figures error_max] 0.0335 2e-4]
 } -result {0 1}
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Failures
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 test edge-no-strip {a netlist without a poly resistor fails} -body {
     lindex [edge nostrip [standin {} 0]] 0
 } -result 1

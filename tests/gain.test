@@ -1,6 +1,6 @@
-# ============================================================================
-# gain.test  A0,max, Cg and sink figures of the OTA decks
-# ============================================================================
+# ------------------------------------------------------------------
+# gain.test -- A0,max, Cg and sink figures of the OTA decks
+# ------------------------------------------------------------------
 
 package require tcltest 2.5
 namespace import ::tcltest::*
@@ -32,9 +32,9 @@ proc figures {a0 {gates {2.3 2.3 2.3}}} {
     return $figures
 }
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Picks
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 test greatest-orders {the greatest is found in either order} -body {
     list [golden::gain::extreme {120 180 150} greatest] [golden::gain::extreme {180 120 150} greatest] \
         [golden::gain::extreme {150 120 180} greatest]
@@ -52,9 +52,9 @@ test pick-points {the point with the greatest and least A0,max, both orders} -bo
         [golden::gain::pick $points a0max least] [golden::gain::pick $reversed a0max least]
 } -result {ss_m40 ss_m40 ff_85 ff_85}
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # One gain run
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 test read-gain-greatest {A0,max is the greatest level, with its Cg} -body {
     set found [golden::gain::read_gain [figures {140 190 185}] {0.5 1.5 2.5} 2.3 gain.spice]
     list [dict get $found a0max] [dict get $found level] [dict get $found cg_at]
@@ -86,9 +86,9 @@ test read-gain-two-values {a figure with two values is refused} -body {
     refusal {golden::gain::read_gain $figures {0.5 1.5 2.5} 2.3 gain.spice}
 } -result {GOLDEN GAIN}
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Parsing of the gain deck's lines
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 proc log {skip {replace {}}} {
     set lines {}
     foreach name [golden::gain::gain_expect 3 1] {
@@ -112,9 +112,9 @@ test parse-garbled {a garbled figure line fails} -body {
     refusal {golden::runner::parse [log {} {cg_1 $&cg}] gain.spice [golden::gain::gain_expect 3 1]}
 } -result {GOLDEN RUN}
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Secant and its band
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # By hand: gate falls 0.1 V while the input rises 0.5 mV, a gain of 200.
 test secant-hand {the secant of two held points, with the OTA's sign} -body {
     set secant [golden::gain::read_secant {secant_in_low 1.5 secant_gate_low 2.35
@@ -136,9 +136,9 @@ test secant-band-past {a secant 5.1 % above or below the AC gain fails} -body {
         [dict get [golden::checks::compare secant 189.8 200 {} gain.spice -band $golden::gain::secant_band] status]
 } -result {fail fail}
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Sink
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 test sink-least {the least sink over the levels, both orders} -body {
     list [dict get [golden::gain::read_sink {sink_1 65e-6 sink_2 67e-6 sink_3 68e-6} {0.5 1.5 2.5} sink.spice] level] \
         [dict get [golden::gain::read_sink {sink_1 68e-6 sink_2 67e-6 sink_3 65e-6} {0.5 1.5 2.5} sink.spice] level]
@@ -148,9 +148,9 @@ test sink-missing {a missing sink figure is refused} -body {
     refusal {golden::gain::read_sink {sink_1 65e-6 sink_3 68e-6} {0.5 1.5 2.5} sink.spice}
 } -result {GOLDEN GAIN}
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Corner headers
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 test header-ss {ss takes the high resistor and capacitor corner} -body {
     set text [golden::gain::header /kit/combined/sky130.lib.spice ss]
     list [string match *parameters_fet_ss.spice* $text] [string match *parameters_res_high.spice* $text] \
@@ -161,9 +161,9 @@ test header-unknown {a process without a resistor corner is refused} -body {
     refusal {golden::gain::header /kit/combined/sky130.lib.spice sf}
 } -result {GOLDEN GAIN}
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Refusals before any run
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 set profile {name spectroscopy vdd 3.3 input_min 0.5 input_max 2.5}
 set constants {drive {ss_m40 {vgate 1.68} ss_85 {vgate 1.84}}}
 

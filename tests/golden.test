@@ -1,6 +1,6 @@
-# ============================================================================
-# golden.test  command line of the sizing tool
-# ============================================================================
+# ------------------------------------------------------------------
+# golden.test -- command line of the sizing tool
+# ------------------------------------------------------------------
 
 package require tcltest 2.5
 namespace import ::tcltest::*
@@ -10,9 +10,9 @@ set golden  [file join $root bin golden]
 set cases   [file join $root tests cases profiles]
 set work    [file join $root build goldentest]
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Helpers
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Runs the tool and returns its exit status and its last line of output.
 proc golden {args} {
     set status 0
@@ -29,9 +29,9 @@ proc fresh {} {
     file mkdir $::work
 }
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Command line
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 test golden-help {--help prints the usage and exits 0} -body {
     golden --help
 } -match glob -result {0 {PDK_ROOT must name*}}
@@ -52,9 +52,9 @@ test golden-bad-option {an unknown option fails} -body {
     lindex [golden constants -speed 3 [file join $root profiles spectroscopy.profile]] 0
 } -result 1
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Nothing written on a refused input
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 test golden-bad-profile {a refused profile names its line and key and writes nothing} -setup {
     fresh
 } -body {
@@ -84,9 +84,9 @@ test golden-no-kit {a kit that is not there stops the tool and writes nothing} -
     array set ::env $saved
 } -result {1 1 {}}
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # gain
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 test golden-gain-no-profile {gain without a profile fails} -body {
     golden gain
 } -result {1 {golden: gain: give exactly one profile}}
@@ -114,9 +114,9 @@ test golden-gain-garbled-sizes {gain refuses a sizes file that does not read} -s
         [file exists [file join $work spectroscopy gain.tcl]]
 } -result {1 1 0}
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # size
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 test golden-size-no-profile {size without a profile fails} -body {
     golden size
 } -result {1 {golden: size: give exactly one profile}}

@@ -1,6 +1,6 @@
-# ============================================================================
-# invariants.test  comparison of budget terms with their isolating benches
-# ============================================================================
+# ------------------------------------------------------------------
+# invariants.test -- comparison of budget terms with their isolating benches
+# ------------------------------------------------------------------
 
 package require tcltest 2.5
 namespace import ::tcltest::*
@@ -33,9 +33,9 @@ set profile {
     input_min 0.5 input_max 2.5 baseline 0.3 peaking_time 1.0e-6
 }
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # One comparison
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 test band-low-edge {a ratio just under 0.7 fails, just over it passes} -body {
     list [dict get [golden::invariants::compare t 1e-3 0.699e-3] state] \
         [dict get [golden::invariants::compare t 1e-3 0.701e-3] state]
@@ -66,9 +66,9 @@ test garbled-figure {a bench figure that is not a number stops the command} -bod
     refusal {golden::invariants::compare t 1e-3 0.9e-3x}
 } -result {GOLDEN INVARIANTS}
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Budget and listed misses
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 test budget-read {the budget's rows are read as numbers} -body {
     set budget [golden::invariants::read_budget [file join $cases budget.csv]]
     list [dict get $budget cgd] [dict get $budget ci] [dict get $budget a0max] [dict size $budget]
@@ -123,9 +123,9 @@ test misses-drive {the M1 drive may not be a listed miss} -body {
     refusal {golden::invariants::read_misses [file join $cases misses_drive]}
 } -result {GOLDEN INVARIANTS}
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Judgement
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 proc found {budget bench {unit V}} {
     return [dict merge [golden::invariants::compare t $budget $bench] [dict create unit $unit]]
 }
@@ -172,9 +172,9 @@ test judge-pass {a term in the band passes} -body {
     list $failed [lindex $lines 0]
 } -result {0 {invariant passed: m1_drive_tt_27 budget 7.5e-06 A bench 8.3e-06 A ratio 1.107}}
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Figures from the benches' output
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Static terms: a0 is the ideal-gain error at the middle level, -3.7 mV;
 # vocm the channel's less it, -3.8 + 3.7 = -0.1 mV; the CMRR ends the same
 # difference at input_min, -0.4 mV, and input_max, +0.1 mV, less -0.1 mV.
@@ -244,9 +244,9 @@ test sigma-hand {the spread of 1, 2, 3, 4 is sqrt(5/3)} -body {
     near [golden::invariants::sigma {1 2 3 4}] [expr {sqrt(5.0 / 3)}] 1e-12
 } -result ok
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Stand-ins
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 set cell {.subckt cell a b
 XM1 a b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5
 + W=0.42
@@ -271,9 +271,9 @@ test cell-two {a netlist of two subcircuits is refused} -body {
     refusal {golden::invariants::cell "$cell\n$cell"}
 } -result {GOLDEN INVARIANTS}
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Each kind of bench figure against a hand calculation, on the built channel
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 set build [file join $root build spectroscopy]
 set built [expr {[file readable [file join $build spectroscopy.spice]]
     && [file readable [file join $build budget.csv]] && [file readable [file join $build constants.tcl]]}]

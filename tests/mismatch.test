@@ -1,6 +1,6 @@
-# ============================================================================
-# mismatch.test  Avt statistics, fit and pair decks
-# ============================================================================
+# ------------------------------------------------------------------
+# mismatch.test -- Avt statistics, fit and pair decks
+# ------------------------------------------------------------------
 
 package require tcltest 2.5
 namespace import ::tcltest::*
@@ -10,9 +10,9 @@ source [file join $root golden mismatch.tcl]
 
 set work [file join $root build mismatchtest]
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Helpers
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Runs a script that must raise. Returns the error code and whether the
 # message names the deck, or "no error".
 proc refusal {script deck} {
@@ -36,9 +36,9 @@ proc alternating {offset step {count 200}} {
     return $values
 }
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Spread of the pair differences
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 test spread-sigma {sample sigma and mean of known differences} -body {
     set result [golden::mismatch::spread [alternating 0 0.01] 200 test.spice]
     list [within [dict get $result sigma] [expr {0.01*sqrt(200.0/199)}] 1e-9] \
@@ -88,9 +88,9 @@ test spread-offset-over {mean of 4.04 standard errors fails, either sign} -body 
         [refusal {golden::mismatch::spread [alternating -$offset 0.01] 200 over.spice} over.spice]
 } -result {{{GOLDEN MISMATCH} 1} {{GOLDEN MISMATCH} 1}}
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Fit
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 test fit-exact {a known Avt comes back from two areas, in both orders} -body {
     set avt 11.6e-9
     set areas {0.5e-12 8e-12}
@@ -137,9 +137,9 @@ test fit-zero-area {a zero area is refused} -body {
     refusal {golden::mismatch::fit {0 8e-12} {0.008 0.004} zero.spice} zero.spice
 } -result {{GOLDEN MISMATCH} 1}
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Decks and options
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 test deck-unknown-device {a device with no deck is refused} -body {
     refusal {golden::mismatch::deck_text [golden::mismatch::deck_file nokit] {}} mismatch_nokit.spice
 } -result {{GOLDEN MISMATCH} 1}
@@ -166,9 +166,9 @@ test measure-option {an unknown option is refused} -body {
     refusal {golden::mismatch::measure {vdd 3.3} [file join $work none] -cores 2} none
 } -result {{GOLDEN MISMATCH} 0}
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Real runs
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # One deck of 200 nfet_g5v0d10v5 pairs at W 2 um L 1 um, run at two seeds.
 proc pair_runs {} {
     global pairs

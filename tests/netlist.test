@@ -1,6 +1,6 @@
-# ============================================================================
-# netlist.test  edits of the channel netlist for the tool's own decks
-# ============================================================================
+# ------------------------------------------------------------------
+# netlist.test -- channel netlist edits for the tool's own decks
+# ------------------------------------------------------------------
 
 package require tcltest 2.5
 namespace import ::tcltest::*
@@ -27,9 +27,9 @@ XRP2 gate rp_1 vss sky130_fd_pr__res_high_po_0p35 L=20 mult=1 m=1
 R1 a b 1k
 .ends}
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Instance removal
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 test without-instance {an instance goes with its continuation lines} -body {
     set text [golden::netlist::without $channel XMG]
     list [string match *XMG* $text] [string match *W=0.42\ m=22* $text] \
@@ -53,9 +53,9 @@ test without-twice {an instance found twice is refused} -body {
     refusal {golden::netlist::without "$channel\n$channel" XMG}
 } -result {GOLDEN NETLIST}
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Edge capacitance
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # By hand: 55.27 aF/um on each of two edges over 20 + 2.08 um, half at each
 # end, is 1.2204 fF per end.
 test edges-hand {two capacitors per strip, 1.2204 fF each for a 20 um strip} -body {
@@ -89,9 +89,9 @@ test edges-zero {a strip of zero length is refused} -body {
     refusal {golden::netlist::edges "XR a b vss sky130_fd_pr__res_high_po_0p35 L=0"}
 } -result {GOLDEN NETLIST}
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Insertion
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 test insert-named {lines go before the .ends of the named cell only} -body {
     set lines [split [golden::netlist::insert $channel chan [list {C1 a 0 1f}]] \n]
     set at [lsearch $lines {C1 a 0 1f}]

@@ -1,6 +1,6 @@
-# ============================================================================
-# profile.test  channel profile reader
-# ============================================================================
+# ------------------------------------------------------------------
+# profile.test -- channel profile reader
+# ------------------------------------------------------------------
 
 package require tcltest 2.5
 namespace import ::tcltest::*
@@ -9,9 +9,9 @@ set root  [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases profiles]
 source [file join $root golden profile.tcl]
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Helpers
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 proc case {name} {
     file join $::cases $name.profile
 }
@@ -26,9 +26,9 @@ proc refused {name line key reason} {
     return "[case $name]:$line: key $key: $reason"
 }
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Spectroscopy profile
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 test profile-spectroscopy {the shipped profile reads back its ten values} -body {
     set profile [golden::profile::read [file join $root profiles spectroscopy.profile]]
     set expected {
@@ -61,9 +61,9 @@ test profile-plain-forms {other spellings, order, blanks and comments} -body {
         [dict get $profile baseline] [dict get $profile peaking_time]
 } -result {3750000.0 2e-12 0.01 3.3 5e-14 0.5 2.5 0.3 1e-6}
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Cross limits
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 test profile-input-max-inside {input_max just below vdd} -body {
     value input_max_inside input_max
 } -result 3.2999
@@ -96,9 +96,9 @@ test profile-baseline-at-input-min {baseline at input_min} -body {
 } -returnCodes error -errorCode {GOLDEN PROFILE} \
   -result [refused baseline_at_input_min 10 baseline "value 0.5 must be below input_min (0.5)"]
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Single limits
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 test profile-baseline-zero {baseline at zero} -body {
     value baseline_zero baseline
 } -result 0.0
@@ -192,9 +192,9 @@ test profile-peaking-time-negative {negative peaking time} -body {
 } -returnCodes error -errorCode {GOLDEN PROFILE} \
   -result [refused peaking_time_negative 11 peaking_time "value -1.0e-6 must be above zero"]
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Numbers
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 foreach {name line key text} {
     suffix        4  hold_cap   2p
     nan           5  accuracy   nan
@@ -212,9 +212,9 @@ foreach {name line key text} {
       -result [refused $name $line $key "value $text is not a plain number"]
 }
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Name
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 test profile-name-inside {name with digits and an underscore} -body {
     value name_inside name
 } -result fast_timing2
@@ -230,9 +230,9 @@ foreach {name text} {
       -result [refused $name 2 name "value $text is not a lower-case word"]
 }
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Line shape
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 foreach name {key_only three_words equals unit_word hash_glued} {
     test profile-shape-$name "line $name is refused" -body {
         golden::profile::read [case $name]
@@ -240,9 +240,9 @@ foreach name {key_only three_words equals unit_word hash_glued} {
       -result [refused $name 6 vdd "expected exactly a key and a value"]
 }
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Keys
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 test profile-unknown-key {key that is not in the profile} -body {
     golden::profile::read [case unknown_key]
 } -returnCodes error -errorCode {GOLDEN PROFILE} \
@@ -283,9 +283,9 @@ test profile-empty {empty file} -body {
 } -returnCodes error -errorCode {GOLDEN PROFILE} \
   -result [refused empty 1 name missing]
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Several faults
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 test profile-fault-before-missing {a line fault is reported ahead of a missing key} -body {
     golden::profile::read [case fault_before_missing]
 } -returnCodes error -errorCode {GOLDEN PROFILE} \
@@ -301,9 +301,9 @@ test profile-two-faults-range-first {range fault on line 4, bad number on line 9
 } -returnCodes error -errorCode {GOLDEN PROFILE} \
   -result [refused two_faults_range_first 4 input_max "value 3.3 must be below vdd (3.3)"]
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Files
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 test profile-no-file {a missing file is refused} -body {
     golden::profile::read [case absent]
 } -returnCodes error -errorCode {GOLDEN PROFILE} -result "[case absent]: no such file"

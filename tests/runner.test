@@ -1,6 +1,6 @@
-# ============================================================================
-# runner.test  ngspice runner, its folders and its refusals
-# ============================================================================
+# ------------------------------------------------------------------
+# runner.test -- ngspice runner, its folders and its refusals
+# ------------------------------------------------------------------
 
 package require tcltest 2.5
 namespace import ::tcltest::*
@@ -14,9 +14,9 @@ set golden::runner::progress [open /dev/null w]
 set cases [file join $root tests cases runner]
 set work  [file join $root build runnertest]
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Helpers
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 proc deck {name} {
     set channel [open [file join $::cases $name.spice]]
     set text [read $channel]
@@ -41,9 +41,9 @@ proc within {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance * abs($expected)}
 }
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Normal runs
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 test runner-scalar-vector {a scalar and a vector figure come back as numbers} -body {
     set result [golden::runner::run_all [list [job divider divider {half sweep}]] -jobs 1]
     set figures [dict get $result divider]
@@ -85,9 +85,9 @@ test runner-seeds {a fixed seed repeats its draw and another seed changes it} -b
     list [expr {$first == $again}] [expr {$first != $other}]
 } -result {1 1}
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Refusals
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 test runner-broken {an unknown subcircuit stops the tool and names the deck} -body {
     refusal broken half
 } -match glob -result {{GOLDEN RUN} {ngspice run failed: deck */broken/deck.spice: Error: unknown subckt*}}

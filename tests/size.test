@@ -1,6 +1,6 @@
-# ============================================================================
-# size.test  sizes of M1, Mg, the input pair and Rh, and the error budget
-# ============================================================================
+# ------------------------------------------------------------------
+# size.test -- M1, Mg, input pair and Rh sizes, error budget
+# ------------------------------------------------------------------
 
 package require tcltest 2.5
 namespace import ::tcltest::*
@@ -35,9 +35,9 @@ set drawn [golden::size::read_set [file join $cases drawn.tcl] drawn]
 set m1 [golden::size::m1 $profile $constants]
 set pair [golden::size::pair $profile $constants $drawn 80e-6]
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Constants file
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 test constants-missing {a missing constants file stops the tool} -body {
     refusal {golden::size::read_set [file join $cases none.tcl] constants}
 } -result {GOLDEN SIZE}
@@ -68,9 +68,9 @@ test constants-no-xi {constants without the xi table stop the budget} -body {
         {triangular -0.033 shaped -1.7e-4 value 4392}}
 } -result {GOLDEN SIZE}
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # M1 against a hand calculation
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # mu Cox = 0.015 x 0.003 = 4.5e-5, W = 1.68 um, L = 0.5 um, Ch V'imax = 7.5 uA:
 # Vov = sqrt(2 x 7.5e-6 x 0.5e-6 / (4.5e-5 x 1.68e-6)) = 0.314971 V, and the
 # gate is 3.3 - 0.8 - 0.314971 = 2.185029 V. Eq. 2: 2 V'imax L^2 / (mu (VDD -
@@ -125,9 +125,9 @@ test m1-below-vss {a slope that needs a gate below vss stops the tool} -body {
     refusal {golden::size::m1 [dict replace $profile slope_max 3e9] $constants}
 } -result {GOLDEN SIZE}
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Picks
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 test pick-orders {the least and greatest record are found in either order} -body {
     set poles {ss_85 {pole 25e6} tt_27 {pole 30e6} ff_m40 {pole 38e6}}
     set reversed {ff_m40 {pole 38e6} tt_27 {pole 30e6} ss_85 {pole 25e6}}
@@ -144,9 +144,9 @@ test interpolate-garbled {a table of unequal lengths fails} -body {
     refusal {golden::size::interpolate {0.5 1.5} {0.2 0.25 0.3} 1.0}
 } -result {GOLDEN SIZE}
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Drive margin
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 test drive-under {a margin just under 0.3 V fails} -body {
     dict get [golden::size::drive $constants {ss_m40 1.4001 ss_85 1.0}] status
 } -result fail
@@ -191,9 +191,9 @@ test lowest-steps {the sweep ends at the full-slope gate and reads the crossing 
         [string match "*if top < 4.3e-5*let low_1 = 1.68*" $steps]
 } -result {1 1 1}
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # lambda
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # C.7 with A0,max 200 and Cgp the profile's 50 fF: 200 x 50 fF / 2 pF = 5,
 # over 1 - 200 x 1.344 fF / 2 pF = 0.8656, so lambda >= 5.7763 and Mg is
 # ceil(23.105) = 24 units, lambda 6.
@@ -230,9 +230,9 @@ test lambda-none {no gain point fails} -body {
     refusal {golden::size::lambda {} $m1 $profile}
 } -result {GOLDEN SIZE}
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Sink rule
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # 1.3 x 6 x 7.5 uA = 58.5 uA
 test sink-under {a sink just under 1.3 lambda Ch V'imax fails} -body {
     set found [golden::size::sink {ss_m40 58.49e-6 ss_85 70e-6} 6 $profile]
@@ -249,9 +249,9 @@ test sink-orders {the least sink is found in either order} -body {
         [dict get [golden::size::sink {ss_m40 55e-6 ss_85 60e-6} 6 $profile] weakest]
 } -result {ss_85 ss_85 ss_m40}
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Input pair
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Common-source step per unit: L sqrt(2 / mu Cox) (sqrt(80 uA) - sqrt(40 uA))
 # = 1e-6 x 141.421 x 2.61972e-3 = 3.70484e-7 V m, coupling per sqrt(m2)
 # 0.003 x (2/3 + 0.1) x 3.70484e-7 / 2 pF = 426.06, trade 8e-9 / 426.06 =
@@ -286,9 +286,9 @@ test pair-no-avt {constants without the pair's Avt fail} -body {
     refusal {golden::size::pair $profile $other $drawn 80e-6}
 } -result {GOLDEN SIZE}
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Rh
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Eq. 18: 0.01 x 3.3 / (2 pF x 3.75e6) = 4400 Ohm. A strip of 1200 Ohm/um and
 # 300 Ohm of ends is 3.41 um long, 4392 Ohm. Eq. 17 in the derivation
 # notes' form at a 15 MHz pole: 1 / (2 pi 15e6 x 2 pF) = 5305.16 Ohm, so
@@ -331,9 +331,9 @@ test strip-reversed {a long strip that does not exceed the short one fails} -bod
     refusal {golden::size::strip 24300 2700}
 } -result {GOLDEN SIZE}
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Budget
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 set rh [golden::size::rh $profile {per_um 1200 ends 300} 1e9]
 set gain {a0max 150 cg 30e-15 gate 2.3 offset {0.0072 0.0065 0.006}}
 proc terms {budget} {
@@ -423,9 +423,9 @@ test allot-positive-under {positive terms just under 10 mV pass} -body {
     dict get [positive_at [expr {30e-15 + (0.010 - 1e-6 - $positive) / $slope}]] positive_status
 } -result pass
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Sizes file
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 test sizes-round-trip {the written sizes read back, with lambda and every device} -body {
     set sizes [golden::size::assemble $drawn $m1 $pair $rh 24]
     set path [file join $work sizes.tcl]

@@ -1,6 +1,6 @@
-# ============================================================================
-# spec.test  specification rows of the sign-off TOML files
-# ============================================================================
+# ------------------------------------------------------------------
+# spec.test -- specification rows of the sign-off TOML files
+# ------------------------------------------------------------------
 
 package require tcltest 2.5
 namespace import ::tcltest::*
@@ -14,9 +14,9 @@ source [file join $root golden spec.tcl]
 file delete -force $cases
 file mkdir $cases
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Helpers
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 proc path {name} {
     file join $::cases $name.toml
 }
@@ -43,9 +43,9 @@ proc row {path name} {
     error "no spec row $name in $path"
 }
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Sign-off files
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 test spec-limits {the locked file reads back its tables and rows} -body {
     set doc [golden::spec::read $limits]
     list [dict keys $doc] [dict get $doc kind] [dict get $doc kit] \
@@ -93,9 +93,9 @@ test spec-rows-both {rows of both files in order} -body {
         [dict get [lindex $rows end] name]
 } -result {16 peak_error droop_hot readout_gain overshoot_edge}
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Forms
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 test spec-comments {comments after values, arrays and inline tables} -body {
     golden::spec::read [case comments {
         # sample rows
@@ -126,9 +126,9 @@ test spec-escapes {a quote and a backslash inside a string} -body {
     }]] about
 } -result {the "hold" node, a\b}
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Refused lines
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 foreach {name line text reason} {
     two_points    3  {max = 0.0.3}
         "value 0.0.3 is not a string, number, boolean, array or inline table"
@@ -181,9 +181,9 @@ test spec-unterminated-list {an array that runs on to the next line} -body {
 } -returnCodes error -errorCode {GOLDEN SPEC} \
   -result "[path unterminated_list]:3: unterminated array"
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Names given twice
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 test spec-duplicate-key {a key given twice in one row} -body {
     golden::spec::read [case duplicate_key {
         [[spec]]
@@ -233,9 +233,9 @@ test spec-row-unnamed {a row without a name} -body {
 } -returnCodes error -errorCode {GOLDEN SPEC} \
   -result "[path unnamed]:1: spec row has no name"
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Files
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 test spec-no-file {a missing file is refused} -body {
     golden::spec::rows $limits [path absent]
 } -returnCodes error -errorCode {GOLDEN SPEC} -result "[path absent]: no such file"

@@ -43,9 +43,9 @@ C {code_shown.sym} 0 100 0 0 {name=stimulus only_toplevel=false value=".param vd
 * gives in 10 us.
 .option gmin=1e-15 reltol=1e-5
 
-* ----------------------------------------------------------------------------
+* ------------------------------------------------------------------
 * Pulses and timing
-* ----------------------------------------------------------------------------
+* ------------------------------------------------------------------
 .param base     = 0.3
 .param peaking  = 1u
 .param tau      = \{peaking/2\}

@@ -1,6 +1,6 @@
 OTA gain and capacitance at the mirror gate, Mg removed
 * ------------------------------------------------------------------
-* gain.spice -- A0,max and Cg at a held gate, over input levels
+* gain.spice -- A0,max and Cg at held gate, over input levels
 * ------------------------------------------------------------------
 
 @HEADER@

@@ -1,15 +1,15 @@
 Vgs mismatch of sky130_fd_pr__nfet_g5v0d10v5 diode pairs
-* ============================================================================
-* mismatch_nfet_g5v0d10v5.spice  Vgs spread of 200 diode pairs
-* ============================================================================
+* ------------------------------------------------------------------
+* mismatch_nfet_g5v0d10v5.spice -- Vgs spread of 200 diode pairs
+* ------------------------------------------------------------------
 
 .lib "@library@" tt_mm
 .temp 27
 .param width = @width@  length = @length@  current = @current@
 
-* ----------------------------------------------------------------------------
+* ------------------------------------------------------------------
 * Pairs
-* ----------------------------------------------------------------------------
+* ------------------------------------------------------------------
 * Every instance draws its own threshold offset, so each pair below is an
 * independent sample of the difference.
 .subckt pair
@@ -48,9 +48,9 @@ x9 ten
 x0 hundred
 x1 hundred
 
-* ----------------------------------------------------------------------------
+* ------------------------------------------------------------------
 * Differences
-* ----------------------------------------------------------------------------
+* ------------------------------------------------------------------
 * The echo is left unquoted because ngspice keeps the quotes around a
 * vector's values.
 .control

@@ -1,21 +1,21 @@
 Vgs mismatch of sky130_fd_pr__pfet_g5v0d10v5 diode pairs
-* ============================================================================
-* mismatch_pfet_g5v0d10v5.spice  Vgs spread of 200 diode pairs
-* ============================================================================
+* ------------------------------------------------------------------
+* mismatch_pfet_g5v0d10v5.spice -- Vgs spread of 200 diode pairs
+* ------------------------------------------------------------------
 
 .lib "@library@" tt_mm
 .temp 27
 .param width = @width@  length = @length@  current = @current@  vdd = @vdd@
 
-* ----------------------------------------------------------------------------
+* ------------------------------------------------------------------
 * Supply
-* ----------------------------------------------------------------------------
+* ------------------------------------------------------------------
 .global vdd
 vsupply vdd 0 {vdd}
 
-* ----------------------------------------------------------------------------
+* ------------------------------------------------------------------
 * Pairs
-* ----------------------------------------------------------------------------
+* ------------------------------------------------------------------
 * Every instance draws its own threshold offset, so each pair below is an
 * independent sample of the difference. The difference v(a) - v(b) is the
 * source-gate voltage of b less that of a.
@@ -55,9 +55,9 @@ x9 ten
 x0 hundred
 x1 hundred
 
-* ----------------------------------------------------------------------------
+* ------------------------------------------------------------------
 * Differences
-* ----------------------------------------------------------------------------
+* ------------------------------------------------------------------
 * The echo is left unquoted because ngspice keeps the quotes around a
 * vector's values.
 .control

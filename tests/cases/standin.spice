@@ -1,10 +1,10 @@
-* ============================================================================
-* standin.spice  behavioural spectroscopy channel for bench tests
-* ============================================================================
+* ------------------------------------------------------------------
+* standin.spice -- behavioural spectroscopy channel for bench tests
+* ------------------------------------------------------------------
 
-* ----------------------------------------------------------------------------
+* ------------------------------------------------------------------
 * Case parameters
-* ----------------------------------------------------------------------------
+* ------------------------------------------------------------------
 * held error e(v) = error0 + error1*v + error2*v^2 in V, v the input
 .param standin_error0    = 0
 .param standin_error1    = 0

@@ -1,6 +1,6 @@
-* ============================================================================
-* standin_nohold.spice  stand-in channel whose hold net is not labelled
-* ============================================================================
+* ------------------------------------------------------------------
+* standin_nohold.spice -- stand-in channel whose hold net is not labelled
+* ------------------------------------------------------------------
 
 .subckt spectroscopy vdd vss in out rst ibias
 Cpeak    peak   vss    1p

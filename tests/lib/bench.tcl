@@ -1,6 +1,6 @@
-# ============================================================================
-# bench.tcl  run a bench deck against a stand-in channel
-# ============================================================================
+# ------------------------------------------------------------------
+# bench.tcl -- run a bench deck against a stand-in channel
+# ------------------------------------------------------------------
 
 namespace eval bench {
     variable root      [file dirname [file dirname [file dirname [file normalize [info script]]]]]
@@ -22,9 +22,9 @@ namespace eval bench {
     }
 }
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Known misses
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # tests/misses holds one test name per line, then its reason. A listed test is
 # given the knownBug constraint, so it is reported as skipped and never run.
 proc bench::misses {} {
@@ -50,9 +50,9 @@ proc bench::constraint {name} {
     return {}
 }
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Deck assembly and run
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Returns a dict: figures (name -> value text), faults (list), log (path).
 proc bench::run {case deck standin {params {}}} {
     variable root
@@ -110,9 +110,9 @@ proc bench::run {case deck standin {params {}}} {
     return $result
 }
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Log parser
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 proc bench::parse {log} {
     set figures {}
     set faults {}
@@ -136,9 +136,9 @@ proc bench::parse {log} {
     return [dict create figures $figures faults $faults log $log]
 }
 
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Comparison
-# ----------------------------------------------------------------------------
+# ------------------------------------------------------------------
 # Returns one line per problem, so an empty result is a pass. A figure that is
 # missing, unreadable or off its expected value is a problem, as is any
 # simulator fault in the log.

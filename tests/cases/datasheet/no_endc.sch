@@ -55,9 +55,9 @@ C {capa.sym} 1800 -320 0 0 {name=Cload value=1p m=1}
 C {lab_pin.sym} 1800 -290 0 1 {name=l21 sig_type=std_logic lab=vss}
 C {code_shown.sym} 0 100 0 0 {name=stimulus only_toplevel=false value=".param vdd=3.3
 
-* ----------------------------------------------------------------------------
+* ------------------------------------------------------------------
 * Pulse train
-* ----------------------------------------------------------------------------
+* ------------------------------------------------------------------
 .param base     = 0.3
 .param peaking  = 1u
 .param tau      = \{peaking/2\}

@@ -1,7 +1,7 @@
 Mismatch deck with a placeholder that has no value
-* ============================================================================
-* unfilled.spice  deck with an unknown placeholder
-* ============================================================================
+* ------------------------------------------------------------------
+* unfilled.spice -- deck with an unknown placeholder
+* ------------------------------------------------------------------
 
 .lib "@library@" tt_mm
 .param width = @width@  length = @length@  current = @current@

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# channel.tcl -- device list and wiring of the PDH channel
+# devices.tcl -- device list and wiring of the PDH channel
 # ------------------------------------------------------------------
 
 # The layout generator's own list. The schematic is drawn apart, in

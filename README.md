@@ -9,7 +9,7 @@ The two commands below are run from the repository root.
 | Command | What it does |
 |---|---|
 | `make` | measures the process constants, sizes the channel and writes its error budget, fills the drawn xschem schematic with the sizes and writes its symbol and netlist, builds the layout (GDS) and LEF under `build/spectroscopy/`, and netlists the two testbench drawings into the sign-off decks under `build/benches/` |
-| `make test` | builds, writes and checks the CACE description of the channel, runs the sympy checks of the derivation notes (`make notes`, Section 4.2), runs the project's own tests, runs the invariants (`make invariants`, Section 4.1) once, runs `signoff run signoff/spectroscopy.toml` once, compares the committed datasheet with that run's report, and prints `signoff/pending` |
+| `make test` | builds, writes and checks the CACE description of the channel, runs the sympy checks of the derivation notes (`make notes`, Section 4.2), runs the project's own tests, runs the invariants (`make invariants`, Section 4.1) once, runs the layout rule and coupling checks (`make rules`) and the supply comparison (`make supply`) on the sign-off command's extraction (Section 5.1), runs `signoff run signoff/spectroscopy.toml` once, compares the committed datasheet with that run's report, and prints `signoff/pending` |
 
 `make datasheet` runs CACE on the extracted channel and rewrites the datasheet under `docs/datasheet/` (Section 6). It is not part of `make test`.
 
@@ -29,6 +29,7 @@ The build and the tests need the tools below, all found on the PATH, and the sky
 | xvfb-run (Debian's xvfb) | the schematic's PNG (`make picture`, outside CI) |
 | Magic | layout generator, LEF |
 | netgen, KLayout | LVS and DRC, called by `signoff` |
+| a python3 with KLayout's module (`PYTHON_EXE`) | the layout rule script and the floorplan's PNG; `.ci/run` takes the machine's `PYTHON_EXE` or python3, and installs the klayout package from PyPI into `build/klayout-venv` when neither has it |
 | tclsh 8.6 with tcllib | the generators and the tests |
 | GNU make, patch, rsync | build and fault copies |
 | python3 with sympy | the derivation notes' checks (`make notes`); `.ci/run` installs sympy from PyPI into `build/notes-venv` when the machine's python3 has none, and `NOTES_PYTHON` names that python |
@@ -88,12 +89,25 @@ Each channel comes with the views below. The drawing and the testbenches are the
 | Filled schematic | `build/NAME/NAME.sch`, committed as `xschem/spectroscopy.sch` | `bin/golden size` (or `bin/golden views`), from the drawing and `build/NAME/sizes.tcl` |
 | Symbol, ports in the order `vdd vss in out rst ibias` | `build/NAME/NAME.sym`, committed as `xschem/spectroscopy.sym` | the same command, from the drawing's ports |
 | Netlist of the filled schematic | `build/NAME/NAME.spice` | xschem, through the same command; this is the schematic that `signoff` compares with the layout in LVS |
-| Layout and LEF | `build/NAME/NAME.gds`, `NAME.lef`, committed as `lef/spectroscopy.lef` | `layout/channel.tcl` in Magic, from `golden/channel.tcl` and the sizes |
+| Layout and LEF | `build/NAME/NAME.gds`, `NAME.lef`, committed as `lef/spectroscopy.lef` | `layout/channel.tcl` in Magic, from its device list `layout/devices.tcl` and the sizes |
+| Picture of the floorplan | `docs/spectroscopy_floorplan.png` | `make floorplan`, `layout/picture.py` in KLayout's Python module, from the GDS |
 | Pulse and droop testbenches, placing the symbol | `xschem/tb_pulse.sch`, `xschem/tb_droop.sch` | drawn in xschem's file format |
 | Sign-off decks | `build/benches/pulse.spice`, `droop.spice`, committed as `benches/pulse.spice`, `droop.spice` | `bin/golden bench` (`make benches`) |
 | Picture of the filled schematic | `docs/spectroscopy_schematic.png` | `make picture`, xschem under xvfb-run |
 
-The schematic and the layout are two descriptions made apart: the drawing is wired in xschem, while the layout generator wires its devices from its own list in `golden/channel.tcl`, so LVS catches a wiring slip in either. `xschem/xschemrc` loads the kit's settings and adds `xschem/` to the symbol path, so that the testbenches find `spectroscopy.sym`; open them with `xschem --rcfile xschem/xschemrc xschem/tb_pulse.sch`. The decks carry no models and no channel, so they run through `signoff sim signoff/spectroscopy.toml pulse`, which supplies both.
+The schematic and the layout are two descriptions made apart: the drawing is wired in xschem, while the layout generator wires its devices from its own list in `layout/devices.tcl`, so LVS catches a wiring slip in either. `xschem/xschemrc` loads the kit's settings and adds `xschem/` to the symbol path, so that the testbenches find `spectroscopy.sym`; open them with `xschem --rcfile xschem/xschemrc xschem/tb_pulse.sch`. The decks carry no models and no channel, so they run through `signoff sim signoff/spectroscopy.toml pulse`, which supplies both.
+
+### 5.1 Layout checks
+
+The layout is drawn for matching and for a quiet hold path (`layout/README.md`), and three checks of the project hold it to that on the sign-off command's own extraction (`signoff extract`, `build/extracted/NAME.spice`). `make test` runs them before `signoff run`, and each exits 1 on a miss, a missing or unreadable input, or an unparsed line.
+
+| Check | Command | Fails when |
+|---|---|---|
+| matched groups | `$PYTHON_EXE layout/layout_rules.py --gds GDS --netlist NETLIST --groups layout/groups.txt` | the gate centroids of a group's two devices differ by more than 0.1 um in x or y, a row of the array has no dummy of the unit's size at either end, no closed tap ring holds the group alone, or the units found in the GDS differ in count, width or length from the netlist |
+| coupling | `tclsh layout/coupling.tcl NETLIST` | the wiring capacitance from `sense` to `gate` exceeds 1 fF, or that from `sense` or `hold` to `x`, `rst`, `in` or `gate` exceeds 0.5 fF |
+| supply | `tclsh layout/supply_merge.tcl NETLIST FOLDER` | merging every vdd and vss piece into one node moves a voltage figure of the pulse bench at tt, 3.3 V, 27 C by more than 0.2 mV |
+
+The rule script extracts the devices and nets of the GDS with KLayout, finds each group's devices by the nets of `layout/groups.txt`, and prints one line per group. The coupling check prints every net coupled to `sense` and `hold`; the nets that it limits are those that swing at the peak or at reset, while the others are printed as not limited. `tests/layout_rules.test` draws small layout cases at test time (`tests/cases/layout/draw.py`), and `tests/layout_scripts.test` runs the two Tcl checks on small netlists in `tests/cases/coupling/`.
 
 ## 6 Datasheet
 
@@ -121,13 +135,13 @@ The table below gives the folders.
 | Folder | Content |
 |---|---|
 | bin/ | the `golden` command |
-| golden/ | the layout generator's device list (`channel.tcl`), the tool's Tcl sources, its ngspice decks (`decks/`) and the datasheet's CACE script (`cace/`) |
+| golden/ | the tool's Tcl sources, its ngspice decks (`decks/`) and the datasheet's CACE script (`cace/`) |
 | profiles/ | channel profiles and the drawn sizes of each channel |
 | xschem/ | the channel drawing, the filled schematic and symbol, the testbench drawings and `xschemrc` |
-| layout/ | Magic Tcl layout generator |
+| layout/ | Magic Tcl layout generator and its device list, the matched groups and their rule script, the coupling and supply checks, and the floorplan's picture script |
 | benches/ | sign-off decks (netlisted from the testbench drawings) and the edge bench |
 | invariants/ | the isolating benches of the budget terms and the listed misses |
 | notes/ | derivation notes and their sympy checks |
 | signoff/ | configuration, locked limits copy, pending list |
 | tests/ | tcltest suites, `cases/` written here, `fixtures/` taken from elsewhere, `faults/` patches |
-| docs/ | sizing note, its study scripts (`docs/sizing/`, run outside CI), review table, the schematic's picture and the datasheet (`docs/datasheet/`) |
+| docs/ | sizing note, its study scripts (`docs/sizing/`, run outside CI), review table, the pictures of the schematic and the floorplan, and the datasheet (`docs/datasheet/`) |

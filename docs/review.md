@@ -12,7 +12,7 @@ Each finding of the plan's design review is listed below with the test or run of
 | DR-4 | invariants that can pass on a clean design | `make invariants` (run by `make test` before the sign-off) benches the M1 terms on a triangular peak at V'imax with a 1 ps fall and compares Eqs. 3 and 5 as one turn-off charge, benches the Eq. 9 terms on slow peaks, and compares each with the budget's estimate for that bench's condition. On a clean copy it passes with eight listed misses printed from `invariants/misses`, each with both figures and the reason (sizing note, Section 9.1). A listed miss whose figures move fails the command. `tests/invariants.test` covers each end of the band, a sign flip, a zero budget, a missing or garbled figure, a missing budget or list, and a changed listed miss, and compares each kind of bench figure with a hand calculation on the built channel |
 | DR-5 | electron mobility reaching a compared figure | Eq. 1 takes mu x Cox with the mobility of Eq. 2, at tt and, with VT and mu Cox fitted at each point, at ss, 3.0 V, -40 C and 85 C. The M1-drive invariant holds M1 at each of those gates and compares its current with Ch V'imax (ratios 1.11, 0.85 and 0.84 in `make invariants` of 2026-12-23), and `invariants/misses` may not list it. The electron_mobility fault of the specification, `tests/faults/electron_mobility.patch`, takes the mobility from the nfet constants; `make invariants` on the patched copy read 0.48, 0.33 and 0.33 of Ch V'imax in the fault run of the 2-core `.ci/run` of 2026-12-23 and prints `invariant failed`, and the fault runs in `signoff run` |
 | DR-6 | sign-off run once in CI | `.ci/run` calls `make test` once, and `make test` calls `signoff run` once. The default `make` target builds only the process constants, sizes, schematic, netlist, layout and LEF |
-| DR-7 | Rh beside the sensed node | the drawn schematic `xschem/channel.sch` (the OTA senses `sense`, the drain of M1, and Rh joins `sense` to `hold`), which LVS in sign-off compares with the layout generator's own device list in `golden/channel.tcl`. `bin/golden size` draws the longest strip under the Eq. 18 bound, reports Eq. 17 for it in the form of the derivation notes (1 / (omega_a Ch) = 3.16 kOhm in `bin/golden size` of 2026-12-23, window open; the paper's 4 / (omega_a Ch) would leave it empty) and gives the Rh term for the triangular limiting case (-33.0 mV) and for the profile's CR-RC2 peak (-0.17 mV) in the budget |
+| DR-7 | Rh beside the sensed node | the drawn schematic `xschem/channel.sch` (the OTA senses `sense`, the drain of M1, and Rh joins `sense` to `hold`), which LVS in sign-off compares with the layout generator's own device list in `layout/devices.tcl`. `bin/golden size` draws the longest strip under the Eq. 18 bound, reports Eq. 17 for it in the form of the derivation notes (1 / (omega_a Ch) = 3.16 kOhm in `bin/golden size` of 2026-12-23, window open; the paper's 4 / (omega_a Ch) would leave it empty) and gives the Rh term for the triangular limiting case (-33.0 mV) and for the profile's CR-RC2 peak (-0.17 mV) in the budget |
 | DR-8 | lambda_halved may not break overshoot | the lambda_halved fault, a patch that halves lambda in `bin/golden size`, runs in sign-off and is not caught in three designs: the first cut (extracted overshoot 3.01 mV without the fault and 2.97 mV with it), the res_xhigh_po pull-up trial (1.62 mV with it) and the res_high_po pull-up, hand-sized (lambda 5.25 halved to 2.5) and sized (lambda 5.75 halved to 3.0), 0 V with and without it at all nine corner points in the fault runs of 2026-12-23. The held value sits 5 to 11 mV below the peak, so a less damped loop does not reach above it. The fault stays in the pending list as out of reach without weakening the design |
 | DR-9 | overshoot shares the positive error | the overshoot row in sign-off at nine corner points, and the budget's allotment in `bin/golden size`, which fails when the magnitudes pass 33 mV or the positive terms at the peak pass 10 mV (16.90 mV and 7.10 mV on this design). `tests/size.test` holds a case just past each |
 | DR-10 | coupling of complementary pairs | the OTA has one native NMOS pair and no PMOS pair. The falling-order pulse train, 2.5 V first, shows any coupling of the falling input as an error of the held value before reset. The Cc invariant compares the hold node's step on a falling edge after a held peak with the budget (a listed miss: -0.97 mV against -1.84 mV, the common source stepping 41.9 mV rather than the square law's 77 mV) |
