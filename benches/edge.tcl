@@ -68,23 +68,10 @@ if {[catch {
 # Deck
 # ------------------------------------------------------------------
 
-# The pulse bench without its title and .end, its figures echoed for
-# the runner before the last .endc.
-set bench [split [string trimright [slurp [file join $root benches pulse.spice]]] \n]
-if {![string equal -nocase [string trim [lindex $bench end]] .end]} {
-    fail "benches/pulse.spice does not end with .end"
+set bench [file join $root benches pulse.spice]
+if {[catch {golden::netlist::bench_body [slurp $bench] $figures} body]} {
+    fail "$bench: $body"
 }
-set body [lrange $bench 1 end-1]
-set last [lsearch -all -regexp $body {^\s*\.endc\s*$}]
-if {[llength $last] == 0} {
-    fail "benches/pulse.spice has no .endc"
-}
-set last [lindex $last end]
-set echoes {}
-foreach figure $figures {
-    lappend echoes "echo golden $figure = \$&$figure"
-}
-set body [linsert $body $last {*}$echoes]
 
 set deck [join [list \
     "Pulse bench with the edge capacitance of the poly resistors" \

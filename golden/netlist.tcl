@@ -134,3 +134,26 @@ proc golden::netlist::insert {text cell added} {
     }
     return [join $result \n]
 }
+
+# ------------------------------------------------------------------
+# Bench body
+# ------------------------------------------------------------------
+
+# A sign-off deck without its title line and .end, with an echo of each
+# figure for the runner before the last .endc.
+proc golden::netlist::bench_body {text figures} {
+    set lines [split [string trimright $text] \n]
+    if {![string equal -nocase [string trim [lindex $lines end]] .end]} {
+        refuse "the bench does not end with .end"
+    }
+    set body [lrange $lines 1 end-1]
+    set last [lsearch -all -regexp $body {^\s*\.endc\s*$}]
+    if {[llength $last] == 0} {
+        refuse "the bench has no .endc"
+    }
+    set echoes {}
+    foreach figure $figures {
+        lappend echoes "echo golden $figure = \$&$figure"
+    }
+    return [linsert $body [lindex $last end] {*}$echoes]
+}

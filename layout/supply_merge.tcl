@@ -99,22 +99,12 @@ proc golden::merge::bench {} {
     if {[catch {open $path} channel]} {
         refuse "cannot read $path"
     }
-    set lines [split [string trimright [read $channel]] \n]
+    set text [read $channel]
     close $channel
-
-    if {![string equal -nocase [string trim [lindex $lines end]] .end]} {
-        refuse "$path does not end with .end"
+    if {[catch {golden::netlist::bench_body $text [dict keys $figures]} body]} {
+        refuse "$path: $body"
     }
-    set body [lrange $lines 1 end-1]
-    set last [lsearch -all -regexp $body {^\s*\.endc\s*$}]
-    if {[llength $last] == 0} {
-        refuse "$path has no .endc"
-    }
-    set echoes {}
-    foreach figure [dict keys $figures] {
-        lappend echoes "echo golden $figure = \$&$figure"
-    }
-    return [linsert $body [lindex $last end] {*}$echoes]
+    return $body
 }
 
 # The seed line is added under the title by the runner.

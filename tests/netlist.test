@@ -107,4 +107,22 @@ test insert-twice {a cell defined twice is refused} -body {
     refusal {golden::netlist::insert "$channel\n$channel" chan [list {C1 a 0 1f}]}
 } -result {GOLDEN NETLIST}
 
+# ------------------------------------------------------------------
+# Bench body
+# ------------------------------------------------------------------
+
+set bench "Title\nV1 a 0 1\n.control\ntran 1n 1u\n.endc\n.control\nmeas\n.endc\n.end\n"
+
+test body-echoes {the title and .end go, and the echoes stand before the last .endc} -body {
+    golden::netlist::bench_body $bench {one two}
+} -result {{V1 a 0 1} .control {tran 1n 1u} .endc .control meas {echo golden one = $&one} {echo golden two = $&two} .endc}
+
+test body-no-end {a bench without .end is refused} -body {
+    refusal {golden::netlist::bench_body [string map {.end\n {}} $bench] one}
+} -result {GOLDEN NETLIST}
+
+test body-no-endc {a bench without .endc is refused} -body {
+    refusal {golden::netlist::bench_body "Title\nV1 a 0 1\n.end\n" one}
+} -result {GOLDEN NETLIST}
+
 cleanupTests
