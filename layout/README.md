@@ -53,7 +53,7 @@ M1 has four units and MG twenty-three, so that lambda is set by units that see t
 
 ## 4 Guard rings and wells
 
-Every block has one closed tap ring (p+ for the NMOS blocks, n+ in the well for the PMOS blocks), 0.29 um wide and 0.5 um clear of the devices and their wires. The contacts of a ring come in runs of 1 um every 3 um, with local interconnect over each run, and first metal only at the two body pins on the channel-side corners, where the ring's columns go down to the supply track, and where a dummy's gate is tied to it. A ring with a full row of contacts and first metal all round extracted to 1739 more supply resistors (3649 in all), and its extracted pulse run at tt, 27 C took 96.1 s against 52.7 s, while its figures differed from this layout's by at most 0.011 mV (`tclsh layout/supply_merge.tcl` on both, 2026-12-23). One n-well covers the whole upper row, 0.5 um beyond its rings, so that no gap between two wells falls under the well spacing rule.
+Every block has one closed tap ring (p+ for the NMOS blocks, n+ in the well for the PMOS blocks), 0.29 um wide and 0.5 um clear of the devices and their wires. The contacts of a ring come in runs of 1 um every 3 um, with local interconnect over each run, and first metal only at the two body pins on the channel-side corners, where the ring's columns go down to the supply track, and where a dummy's gate is tied to it. A ring with a full row of contacts and first metal all round extracted to 1739 more supply resistors (3649 in all against 1910 for an earlier order of the same units), and its extracted pulse run at tt, 27 C took 96.1 s against 52.7 s, while its figures differed by at most 0.011 mV (`tclsh layout/supply_merge.tcl` on both on 2026-12-23, with other work on the machine, so the times compare only roughly). One n-well covers the whole upper row, 0.5 um beyond its rings, so that no gap between two wells falls under the well spacing rule.
 
 ## 5 Routing
 
@@ -84,19 +84,19 @@ The wiring capacitances from `sense` and `hold` to the swinging nets, read from 
 
 The couplings to quiet nets are printed but not limited. The largest are `sense` to `d1` (4.23 fF, 7.90 fF before) and `tail` (3.25 fF), the drain and source of MI1 whose gate `sense` is, and `hold` to `pb` and `pcas` (7.62 and 7.16 fF), its neighbour tracks, and to `out` (3.04 fF, 1.09 fF before), which follows `hold` through MF.
 
-The supply check (`tclsh layout/supply_merge.tcl`) runs the pulse bench at tt, 3.3 V, 27 C on the extracted netlist and on a copy in which every vdd and vss piece is merged into one node, each run on one thread. The table below gives its figures for both layouts, from runs of the script on 2026-12-23 with the two runs side by side on an otherwise lightly loaded machine.
+The supply check (`tclsh layout/supply_merge.tcl`) runs the pulse bench at tt, 3.3 V, 27 C on the extracted netlist and on a copy in which every vdd and vss piece is merged into one node, each run on one thread. The table below gives its figures for both layouts, from runs of the script on 2026-12-23 under `taskset` with each of its two runs on a core of its own. This layout's netlist is `signoff extract` of commit 6d4c526, and the other is the netlist of the CI run on commit 08ba276.
 
 | Figure | One ring per device, extracted | merged | This layout, extracted | merged |
 |---|---|---|---|---|
-| error_max | 6.854 mV | 5.982 mV | 8.579 mV | 8.537 mV |
-| error_0v5 | -4.038 mV | -3.282 mV | -5.640 mV | -5.603 mV |
-| error_1v5 | -5.202 mV | -4.348 mV | -6.892 mV | -6.853 mV |
-| error_2v5 | -6.854 mV | -5.982 mV | -8.579 mV | -8.537 mV |
-| largest move | 0.872 mV | | 0.042 mV | |
-| resistors | 2171 | 534 | 1910 | 543 |
-| run time | 48.6 s | 13.5 s | 52.7 s | 17.1 s |
+| error_max | 6.854 mV | 5.982 mV | 8.577 mV | 8.537 mV |
+| error_0v5 | -4.038 mV | -3.282 mV | -5.639 mV | -5.603 mV |
+| error_1v5 | -5.202 mV | -4.348 mV | -6.891 mV | -6.853 mV |
+| error_2v5 | -6.854 mV | -5.982 mV | -8.577 mV | -8.537 mV |
+| largest move | 0.872 mV | | 0.040 mV | |
+| resistors | 2171 | 534 | 1905 | 538 |
+| run time on one core | 43.9 s | 12.8 s | 44.0 s | 15.1 s |
 
-The held value is now about 1.7 mV lower at every level than with one ring per device. The `gate` line beside `sense` coupled the gate's rise after the peak into `sense` and pushed the held value up by about that much, a term that the budget's Cgd term, which counts M1 alone, does not hold.
+The extracted run takes as long as before although it has 266 fewer resistors, and merging the supply pieces still makes it about three times faster. The held value is now about 1.7 mV lower at every level than with one ring per device. The `gate` line beside `sense` coupled the gate's rise after the peak into `sense` and pushed the held value up by about that much, a term that the budget's Cgd term, which counts M1 alone, does not hold.
 
 ## 6 Labels
 
