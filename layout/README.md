@@ -38,7 +38,7 @@ A device missing from these lists is appended to the rest of its row. In the res
 
 Each matched group is one row of equal single-finger units of both devices, at one pitch and with their diffusions on one line, so that the gate centroids of the two devices coincide. A device of `m` units of width `w` is drawn as `m` units of that width, or as `2 m` units of half the width where the group's `split` is 2 (the input pair). The units of a group must come out equal in width and length, or the generator stops. A dummy of the same size stands at each end of the array, with its gate, source and drain on the ring's supply, which LVS drops as a shorted device.
 
-The generator computes the order from the two unit counts, so that a new sizes file keeps the centroids together. Units stand in mirrored pairs about the middle of the row, and the pairs of the two devices are interleaved, each pair going to the device that has the smaller share of its pairs placed. A device with an odd count takes the middle slot. Where both counts are odd no mirrored order exists, so three units of each device take the offsets -3, +1, +2 and +3, -1, -2 about a middle dummy, which sum to zero, and the rest stand in pairs. A device of a single unit then takes the middle itself and dummies fill the other device's three partner offsets. The orders for the spectroscopy channel are given in the table below (A is the first device, B the second, D a dummy).
+The generator computes the order from the two unit counts, so that a new sizes file keeps the centroids together. Units stand in mirrored pairs about the middle of the row, and the pairs of the two devices are interleaved, each pair going to the device that has the smaller share of its pairs placed. A device with an odd count takes the middle slot. Where both counts are odd no mirrored order exists, so three units of each device take the offsets -3, +1, +2 and +3, -1, -2 about a middle dummy, which sum to zero, and the rest stand in pairs. A device of a single unit then takes the middle itself and dummies fill the other device's three partner offsets. One unit of each device has no such order, and the generator then draws the two a pitch apart, which the rule script fails (`tests/layout_order.test` holds the orders and lists this case as a miss). The orders for the spectroscopy channel are given in the table below (A is the first device, B the second, D a dummy).
 
 | Group | Devices | Unit | Order | Gate |
 |---|---|---|---|---|
