@@ -37,8 +37,9 @@ SIZE_SOURCES := $(filter-out golden/datasheet.tcl golden/spec.tcl golden/invaria
 
 # bin/golden size fills the drawing xschem/channel.sch with the sizes
 # into NAME.sch, writes the symbol NAME.sym, and netlists NAME.sch with
-# xschem, for its draft and for the final sizes alike.
-$(BUILD)/sizes.tcl $(BUILD)/budget.md $(BUILD)/budget.csv $(BUILD)/equations.txt \
+# xschem, for its draft and for the final sizes alike, and holds both
+# netlists to their margins (margins.md).
+$(BUILD)/sizes.tcl $(BUILD)/budget.md $(BUILD)/budget.csv $(BUILD)/equations.txt $(BUILD)/margins.md \
 $(BUILD)/$(NAME).sch $(BUILD)/$(NAME).sym $(BUILD)/$(NAME).spice &: $(BUILD)/constants.tcl \
         profiles/$(NAME).profile profiles/$(NAME).drawn.tcl bin/golden \
         xschem/channel.sch $(SIZE_SOURCES) $(wildcard golden/decks/*.spice)

@@ -28,6 +28,8 @@ namespace eval golden::gain {
     # Resistor and capacitor corners that go with each process
     variable rescap {
         tt  {res nom   cap nom   pair res_typical__cap_typical}
+        sf  {res nom   cap nom   pair res_typical__cap_typical}
+        fs  {res nom   cap nom   pair res_typical__cap_typical}
         ss  {res high  cap high  pair res_high__cap_high}
         ff  {res low   cap low   pair res_low__cap_low}
     }
@@ -68,12 +70,22 @@ proc golden::gain::refuse {deck message} {
 
 # Model files of one corner point, as the kit's combined library lists
 # them for a process, with the resistor and capacitor corner swapped in.
-proc golden::gain::header {library process} {
+# A corner named as in the kit's rescap folder, such as
+# res_high__cap_low, replaces the one that goes with the process.
+proc golden::gain::header {library process {corner ""}} {
     variable rescap
     if {![dict exists $rescap $process]} {
         return -code error -errorcode {GOLDEN GAIN} "no resistor and capacitor corner for process $process"
     }
     dict with rescap $process {}
+    if {$corner ne ""} {
+        if {![regexp {^res_(typical|high|low)__cap_(typical|high|low)$} $corner -> res cap]} {
+            return -code error -errorcode {GOLDEN GAIN} "no resistor and capacitor corner $corner in the kit"
+        }
+        set pair $corner
+        set res [string map {typical nom} $res]
+        set cap [string map {typical nom} $cap]
+    }
     set folder [file dirname $library]
     set lines {
         ".param MC_MM_SWITCH=0" ".param MC_PR_SWITCH=0" ".param corner_factor=1"
@@ -290,7 +302,6 @@ proc golden::gain::measure {profile constants netlist_path folder args} {
     variable secant_point
     variable secant_band
     variable secant_step
-    variable ibias
     variable low
     variable high
 
@@ -305,8 +316,8 @@ proc golden::gain::measure {profile constants netlist_path folder args} {
             }
         }
     }
-    if {![string is integer -strict $tail] || $tail < 1} {
-        return -code error -errorcode {GOLDEN GAIN} "tail units '$tail' are not a positive whole number"
+    if {![golden::checks::number $tail parsed] || $parsed <= 0} {
+        return -code error -errorcode {GOLDEN GAIN} "tail current '$tail' is not a positive number"
     }
 
     set library [golden::runner::library]
@@ -438,8 +449,8 @@ proc golden::gain::measure {profile constants netlist_path folder args} {
     # The whole tail, mirrored from the reference, is the sink that the
     # hand rule counts before the pull-up's share.
     dict set measured checks sink_tail [golden::checks::compare sink_tail \
-        [dict get $sinks $weakest least] [expr {$tail * $ibias}] \
-        "least sink current at the full-slope gate against the tail current of $tail units of the bias reference, $weakest" \
+        [dict get $sinks $weakest least] $tail \
+        "least sink current at the full-slope gate against the tail current [format %.3g $tail] A that MT mirrors from the bias reference, $weakest" \
         golden/decks/sink.spice]
     return $measured
 }

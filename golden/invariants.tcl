@@ -358,13 +358,17 @@ proc golden::invariants::runs {profile budget netlist_path folder} {
     set runs {}
 
     # Turn-off charge: the gate at the Eq. 1 gate, stepped to vdd in 1 ps
-    # when the hold node crosses input_min and input_max; Rh shorted.
+    # when the hold node crosses input_min and input_max; Rh shorted. The
+    # step is read 1 ns after the edge. The charge that M1 moves lands
+    # within picoseconds, while the pair's common source, which lags the
+    # ramp, relaxes over tens of nanoseconds and reaches the hold node
+    # through the hold-side Cgs.
     set ramp [expr {$input_max / $slope_max}]
     lappend runs [dict create name turnoff folder [file join $folder turnoff] \
         deck [fill turnoff.spice [dict merge $base [dict create \
             gate [dict get $budget m1_drive_tt_27] low $input_min high $input_max \
             search [format %.4g [expr {201e-9 + 3 * $ramp}]] \
-            settle 100e-9]]] \
+            settle 1e-9]]] \
         expect {level_low level_high step_low step_high}]
 
     # Triangular peak at V'imax with a 1 ps fall; Rh shorted

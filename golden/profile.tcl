@@ -14,6 +14,12 @@ namespace eval golden::profile {
         input_min input_max baseline peaking_time
     }
     variable word   {^[a-z][a-z0-9_]*$}
+
+    # Rated supply in V, from the g5v0 and 05v0 in the channel's device names
+    variable rated_vdd 5.0
+
+    # Largest slope of a CR-RC2 pulse, in its amplitude over its shaping time
+    variable slope_factor 0.852
 }
 
 proc golden::profile::refuse {message} {
@@ -26,6 +32,7 @@ proc golden::profile::refuse {message} {
 # Returns the reason a value is refused, or an empty string.
 proc golden::profile::check {key text numberName} {
     variable word
+    variable rated_vdd
     upvar 1 $numberName value
 
     if {$key eq "name"} {
@@ -42,9 +49,17 @@ proc golden::profile::check {key text numberName} {
     set value $parsed
 
     switch -- $key {
-        slope_max - hold_cap - vdd - peaking_time {
+        slope_max - hold_cap - peaking_time {
             if {$value <= 0} {
                 return "value $text must be above zero"
+            }
+        }
+        vdd {
+            if {$value <= 0} {
+                return "value $text must be above zero"
+            }
+            if {$value > $rated_vdd} {
+                return "value $text must not exceed the rated supply ($rated_vdd)"
             }
         }
         cgp {
@@ -71,6 +86,7 @@ proc golden::profile::check {key text numberName} {
 # ------------------------------------------------------------------
 proc golden::profile::read {path} {
     variable keys
+    variable slope_factor
 
     if {![file isfile $path] || ![file readable $path]} {
         refuse "$path: no such file"
@@ -126,13 +142,29 @@ proc golden::profile::read {path} {
         }
     }
 
+    # Slope of the profile's pulse
+    # The peaking time of a CR-RC2 pulse is twice its shaping time. The slope
+    # is left out when one of its values did not read as a number, or when the
+    # peaking time is not above zero and so already refused on its own line.
+    if {[dict exists $values input_max] && [dict exists $values baseline]
+            && [dict exists $values peaking_time]
+            && [dict get $values peaking_time] > 0} {
+        set amplitude [expr {[dict get $values input_max] - [dict get $values baseline]}]
+        set tau [expr {[dict get $values peaking_time] / 2.0}]
+        set slope [expr {$slope_factor * $amplitude / $tau}]
+        dict set values pulse_slope $slope
+        dict set texts  pulse_slope [format %.6g $slope]
+    }
+
     # Cross checks
     # Each rule is charged to the line of its first key, and is skipped when
-    # either value did not read as a number.
+    # either value is absent. pulse_slope is not a profile key and is held
+    # with the values only for the last rule.
     foreach {key relation other reason} {
-        input_max <  vdd       "must be below vdd"
-        input_min <= input_max "must not exceed input_max"
-        baseline  <  input_min "must be below input_min"
+        input_max <  vdd         "must be below vdd"
+        input_min <= input_max   "must not exceed input_max"
+        baseline  <  input_min   "must be below input_min"
+        slope_max >= pulse_slope "must not be below the largest slope of the CR-RC2 pulse"
     } {
         if {![dict exists $values $key] || ![dict exists $values $other]} {
             continue

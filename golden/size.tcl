@@ -4,7 +4,7 @@
 
 package require Tcl 8.6
 
-foreach source {runner checks netlist constants gain views} {
+foreach source {runner checks netlist constants gain views margins drawn} {
     if {[info commands ::golden::${source}::*] eq ""} {
         source [file join [file dirname [file normalize [info script]]] $source.tcl]
     }
@@ -114,6 +114,17 @@ proc golden::size::drawn {drawn name key} {
         refuse "the drawn sizes give no $key for $name"
     }
     return [number $value "drawn $key of $name"]
+}
+
+# The bias reference mirrored from MNB into the tail MT, in A
+proc golden::size::tail_current {drawn} {
+    foreach device {MNB MT} {
+        set ratio($device) [expr {[drawn $drawn $device m] * [drawn $drawn $device w] / [drawn $drawn $device l]}]
+        if {$ratio($device) <= 0} {
+            refuse "$device has no positive width"
+        }
+    }
+    return [expr {$golden::gain::ibias * $ratio(MT) / $ratio(MNB)}]
 }
 
 # Linear interpolation in a table, held at its ends
@@ -362,33 +373,68 @@ proc golden::size::pair {profile constants drawn tail} {
 # Rh
 # ------------------------------------------------------------------
 
-# The largest Rh that meets Eq. 18, drawn from the measured strip, and
-# whether Eq. 17 holds for it. omega_a is the least dominant pole at gate.
-proc golden::size::rh {profile resistor omega} {
+# The longest Rh that meets Eq. 18 at every corner point, drawn from the
+# strips measured there, and the window that the stability bound of the
+# derivation notes leaves: Rh >= 1 / (omega_a Ch) at each point, with
+# that point's strip and dominant pole at gate. strips holds per_um and
+# ends at each point, and poles the pole in Hz at each point, or
+# nothing before the gain is known.
+proc golden::size::rh {profile strips poles} {
+    variable budget_point
     set epsilon [golden::constants::profile_value $profile accuracy]
     set vdd [golden::constants::profile_value $profile vdd]
     set ch [golden::constants::profile_value $profile hold_cap]
     set slope [golden::constants::profile_value $profile slope_max]
-    set per [number [dict get $resistor per_um] "strip resistance per um"]
-    set ends [number [dict get $resistor ends] "strip end resistance"]
-    if {$per <= 0} {
-        refuse "strip resistance per um $per is not positive"
-    }
-    if {$omega <= 0} {
-        refuse "dominant pole $omega is not positive"
+    set accuracy [expr {$epsilon * $vdd / ($ch * $slope)}]
+    if {![dict exists $strips $budget_point]} {
+        refuse "no strip is measured at $budget_point"
     }
 
-    set accuracy [expr {$epsilon * $vdd / ($ch * $slope)}]
+    # Eq. 18 at every point
+    set most Inf
+    dict for {point strip} $strips {
+        set per [number [dict get $strip per_um] "strip resistance per um at $point"]
+        set ends [number [dict get $strip ends] "strip end resistance at $point"]
+        if {$per <= 0} {
+            refuse "strip resistance per um $per at $point is not positive"
+        }
+        set most [expr {min($most, ($accuracy - $ends) / $per)}]
+    }
+    set length [down $most]
+    if {$length <= 0} {
+        refuse [format "the Eq. 18 bound %.0f Ohm is below the strip's ends" $accuracy]
+    }
+
     # Eq. 17 as the derivation notes give it (Appendix B): the damping of
     # B.1, least at A0 gm Rh = 1, is sqrt(omega_a Ch Rh), so Rh >= 1 /
     # (omega_a Ch). The paper prints 4 / (omega_a Ch), from B.2 with
     # (1 + A0 gm Rh) under the root, which is not B.1's limit.
-    set stability [expr {1 / ($omega * $ch)}]
-    set length [down [expr {($accuracy - $ends) / $per}]]
-    if {$length <= 0} {
-        refuse [format "the Eq. 18 bound %.0f Ohm is below the strip's ends" $accuracy]
+    set least -Inf
+    set stability 0
+    set pole ""
+    set pole_point ""
+    dict for {point entry} $poles {
+        set hertz [number [dict get $entry pole] "dominant pole at $point"]
+        if {$hertz <= 0} {
+            refuse "dominant pole $hertz at $point is not positive"
+        }
+        if {![dict exists $strips $point]} {
+            refuse "no strip is measured at $point"
+        }
+        set bound [expr {1 / (2 * acos(-1) * $hertz * $ch)}]
+        set least [expr {max($least, ($bound - [dict get $strips $point ends]) / [dict get $strips $point per_um])}]
+        if {$bound > $stability} {
+            set stability $bound
+            set pole $hertz
+            set pole_point $point
+        }
     }
-    set value [expr {$ends + $per * $length}]
+
+    set values {}
+    dict for {point strip} $strips {
+        dict set values $point [expr {[dict get $strip ends] + [dict get $strip per_um] * $length}]
+    }
+    set value [dict get $values $budget_point]
 
     # Held error, triangular limiting case and CR-RC2 peak
     set amplitude [expr {[golden::constants::profile_value $profile input_max] \
@@ -396,9 +442,9 @@ proc golden::size::rh {profile resistor omega} {
     set shaping [expr {[golden::constants::profile_value $profile peaking_time] / 2}]
     set tau [expr {$ch * $value}]
 
-    return [dict create accuracy $accuracy stability $stability length $length value $value \
-        window [expr {$stability < $accuracy ? "open" : "empty"}] \
-        stable [expr {$value > $stability}] \
+    return [dict create accuracy $accuracy stability $stability pole $pole pole_point $pole_point \
+        length $length l_max $most l_min $least value $value values $values \
+        window [expr {[dict size $poles] == 0 ? "unknown" : $least <= $length + 1e-9 ? "open" : "empty"}] \
         triangular [expr {-$slope * $tau}] \
         shaped [expr {-$amplitude * $tau * $tau / (4 * $shaping * $shaping)}]]
 }
@@ -543,12 +589,13 @@ proc golden::size::budget {profile constants m1 pair lambda gain rh} {
 # Runs
 # ------------------------------------------------------------------
 
-proc golden::size::resistor_run {folder} {
+proc golden::size::resistor_run {folder point_name} {
     variable strips
-    set tokens [dict create header [golden::gain::header [golden::runner::library] tt] temp 27 \
-        short [dict get $strips short] long [dict get $strips long]]
-    return [dict create name resistor folder [file join $folder resistor] \
-        deck [golden::constants::fill resistor.spice $tokens] expect {short long}]
+    set point [dict get $golden::gain::points $point_name]
+    set tokens [dict create header [golden::gain::header [golden::runner::library] [dict get $point process]] \
+        temp [dict get $point temp] short [dict get $strips short] long [dict get $strips long]]
+    return [dict create name resistor_$point_name folder [file join $folder resistor $point_name] \
+        deck [golden::constants::fill resistor.spice $tokens] expect {short long} point $point_name]
 }
 
 # Gate sweep with the input overdriven: the lowest gate at which the
@@ -632,9 +679,11 @@ proc golden::size::netlist {sizes lambda folder name} {
 
 proc golden::size::size {profile constants drawn folder args} {
     set jobs [golden::runner::cores]
+    set source "the sizes of bin/golden size"
     foreach {option value} $args {
         switch -- $option {
-            -jobs {set jobs $value}
+            -jobs   {set jobs $value}
+            -source {set source $value}
             default {refuse "unknown option $option"}
         }
     }
@@ -648,22 +697,34 @@ proc golden::size::size {profile constants drawn folder args} {
 
     # M1 and the input pair
     set m1 [m1 $profile $constants]
-    set tail [expr {[drawn $drawn MT m] * $golden::gain::ibias}]
+    set tail [tail_current $drawn]
     set pair [pair $profile $constants $drawn $tail]
 
-    # Strip resistance
-    set results [golden::runner::run_all [list [resistor_run $folder]] -jobs 1 -label "size resistor"]
-    set deck [file join [file normalize $folder] resistor deck.spice]
-    set resistor [strip [golden::gain::single [dict get $results resistor] short $deck] \
-        [golden::gain::single [dict get $results resistor] long $deck]]
-    # The strip's length does not depend on the pole, which comes later
-    set rh [rh $profile $resistor 1.0]
+    # Strip resistance at every corner point
+    variable budget_point
+    set runs [lmap point [dict keys $golden::gain::points] {resistor_run $folder $point}]
+    set results [golden::runner::run_all [lmap run $runs {dict filter $run key name folder deck expect}] \
+        -jobs $jobs -label "size resistor"]
+    set strips {}
+    foreach run $runs {
+        set deck [file join [file normalize [dict get $run folder]] deck.spice]
+        set figures [dict get $results [dict get $run name]]
+        dict set strips [dict get $run point] [strip [golden::gain::single $figures short $deck] \
+            [golden::gain::single $figures long $deck]]
+    }
+    set resistor [dict get $strips $budget_point]
 
-    # Draft with Mg at one unit, measured without it
+    # The strip's length does not depend on the pole, which comes later
+    set rh [rh $profile $strips {}]
+
+    # Draft with Mg at one unit: its margins, then its gain without Mg
     set sizes [assemble $drawn $m1 $pair $rh [dict get $m1 units]]
     set netlist [netlist $sizes 1 [file join $folder draft] $name]
+    set draft [golden::margins::check $profile $netlist [file join $folder margins draft] \
+        -jobs $jobs -samples 0 -label "size draft margins"]
+    refuse_misses $draft "the draft netlist"
     set measured [golden::gain::measure $profile $constants $netlist [file join $folder gain] \
-        -jobs $jobs -tail [expr {int([drawn $drawn MT m])}]]
+        -jobs $jobs -tail $tail]
 
     # lambda, the sink rule and the drive margin
     set points {}
@@ -679,6 +740,10 @@ proc golden::size::size {profile constants drawn folder args} {
         dict set sinks $point [dict get $entry least]
     }
     set sink [sink $sinks [dict get $ratio lambda] $profile]
+    if {[dict get $sink status] ne "pass"} {
+        refuse [format "sink rule: lambda %g asks for 1.3 lambda Ch V'imax = %.3g A of sink, while the OTA sinks %.3g A at %s" \
+            [dict get $ratio lambda] [dict get $sink required] [dict get $sink sink] [dict get $sink weakest]]
+    }
 
     set target [expr {[dict get $ratio lambda] * [dict get $m1 current]}]
     set bare [file normalize [file join $folder gain without_mg_model.spice]]
@@ -697,10 +762,13 @@ proc golden::size::size {profile constants drawn folder args} {
             golden/decks/sink.spice -band {0.95 1.05}]
     }
     set drive [drive $constants $lowest]
+    if {[dict get $drive status] ne "pass"} {
+        refuse [format "drive margin: the full-slope gate stands %.3f V above the OTA's lowest output at %s, under %g V" \
+            [dict get $drive margin] [dict get $drive least] $golden::size::drive_margin]
+    }
 
     # The pull-up drawn from the measured strips against the resistance
     # at gate, which the OTA's output resistance lowers a little
-    variable budget_point
     set figures [dict get $measured points $budget_point]
     set index [lsearch -exact [dict get $figures levels] [dict get $figures level]]
     set series [expr {[dict exists $drawn RP series] ? [drawn $drawn RP series] : 1}]
@@ -710,21 +778,51 @@ proc golden::size::size {profile constants drawn folder args} {
         "pull-up of $series strips from the resistor run against the resistance at gate, $budget_point" \
         golden/decks/resistor.spice -band {0.95 1.05}]
 
-    # Rh against the least pole at gate
-    set slowest [pick $poles pole least]
-    set rh [rh $profile $resistor [expr {2 * acos(-1) * [dict get $poles $slowest pole]}]]
-    dict set rh pole_point $slowest
-    dict set rh pole [dict get $poles $slowest pole]
+    # Rh against its window at every point
+    set rh [rh $profile $strips $poles]
 
     # Budget at its point
     set gain [dict create a0max [dict get $figures a0max] cg [dict get $figures cg_at] \
         gate [dict get $figures gate] offset [dict get $figures offset]]
     set budget [budget $profile $constants $m1 $pair $ratio $gain $rh]
+    foreach {key limit what} [list total_status $golden::size::allot_total "magnitudes" \
+            positive_status $golden::size::allot_positive "positive terms at the peak"] {
+        if {[dict get $budget $key] ne "pass"} {
+            set sum [dict get $budget [lindex [split $key _] 0]]
+            refuse [format "budget: the %s come to %.2f mV, over the %.1f mV allotted" \
+                $what [expr {$sum * 1e3}] [expr {$limit * 1e3}]]
+        }
+    }
 
+    # Final sizes against the channel's rules, then their netlist and
+    # margins, in a folder of their own
     set sizes [assemble $drawn $m1 $pair $rh [dict get $ratio units]]
-    return [dict create sizes $sizes lambda [dict get $ratio lambda] m1 $m1 pair $pair rh $rh \
-        resistor $resistor ratio $ratio sink $sink drive $drive budget $budget gain $measured \
-        checks $checks origins [origins $drawn $m1 $pair $rh $ratio]]
+    set bounds [bounds $profile $rh]
+    set final [file join $folder final]
+    file delete -force $final
+    file mkdir $final
+    set netlist [golden::views::build $sizes $final $name $source $bounds]
+    set margins [golden::margins::check $profile $netlist [file join $folder margins final] \
+        -jobs $jobs -label "size margins"]
+    refuse_misses $margins "the sized netlist"
+
+    return [dict create sizes $sizes bounds $bounds lambda [dict get $ratio lambda] m1 $m1 pair $pair rh $rh \
+        resistor $resistor strips $strips ratio $ratio sink $sink drive $drive budget $budget gain $measured \
+        margins $margins views $final checks $checks origins [origins $drawn $m1 $pair $rh $ratio]]
+}
+
+# Every margin or branch current under its limit, one a line, or nothing
+proc golden::size::refuse_misses {judged what} {
+    set misses [dict get $judged misses]
+    if {[llength $misses] == 0} return
+    refuse "margins of $what: [llength $misses] under their limits\n[join [lmap miss $misses {dict get $miss text}] \n]"
+}
+
+# What the sizes file carries for the checks that read it: the profile's
+# hold capacitance and Rh's window of lengths in um
+proc golden::size::bounds {profile rh} {
+    return [dict create hold_cap [golden::constants::profile_value $profile hold_cap] \
+        RH [dict create l_min [format %.4f [dict get $rh l_min]] l_max [format %.4f [dict get $rh l_max]]]]
 }
 
 # Every size: the drawn ones and the five that the equations set
@@ -764,8 +862,9 @@ proc golden::size::origins {drawn m1 pair rh ratio} {
             [dict get $pair binding] [expr {[dict get $pair floor] * 1e12}] \
             [expr {$golden::size::pair_sigma * 1e3}] [expr {[dict get $pair trade] * 1e12}]]
     }
-    dict set origins RH [format "the largest strip under the Eq. 18 bound of %.0f Ohm, %.0f Ohm drawn" \
-        [dict get $rh accuracy] [dict get $rh value]]
+    dict set origins RH [format "the longest strip under the Eq. 18 bound of %.0f Ohm at every corner point, %.0f Ohm drawn at %s; Eq. 17 asks for %.0f Ohm or more (%s), window %s" \
+        [dict get $rh accuracy] [dict get $rh value] $golden::size::budget_point \
+        [dict get $rh stability] [dict get $rh pole_point] [dict get $rh window]]
     return $origins
 }
 
@@ -773,7 +872,7 @@ proc golden::size::origins {drawn m1 pair rh ratio} {
 # Output
 # ------------------------------------------------------------------
 
-proc golden::size::write_sizes {sizes lambda origins path source} {
+proc golden::size::write_sizes {sizes lambda origins path source {bounds {}}} {
     file mkdir [file dirname $path]
     set channel [open $path w]
     puts $channel "# Generated by bin/golden size from $source. Do not edit."
@@ -791,6 +890,16 @@ proc golden::size::write_sizes {sizes lambda origins path source} {
         puts $channel [format "    %-5s \{%s\}" $device [string trimright [join $fields " "]]]
     }
     puts $channel "\}"
+    if {[dict size $bounds]} {
+        puts $channel ""
+        puts $channel "# The profile's hold capacitance in F and the window of Rh's length in"
+        puts $channel "# um that Eqs. 17 and 18 give, for the checks of every reader"
+        puts $channel "set bounds \{"
+        dict for {key value} $bounds {
+            puts $channel [format "    %-8s %s" $key [list $value]]
+        }
+        puts $channel "\}"
+    }
     if {[dict size $origins]} {
         puts $channel ""
         puts $channel "set origins \{"

@@ -4,8 +4,10 @@
 
 package require Tcl 8.6
 
-if {[info commands ::golden::checks::*] eq ""} {
-    source [file join [file dirname [file normalize [info script]]] checks.tcl]
+foreach source {checks drawn} {
+    if {[info commands ::golden::${source}::*] eq ""} {
+        source [file join [file dirname [file normalize [info script]]] $source.tcl]
+    }
 }
 
 namespace eval golden::views {
@@ -406,7 +408,7 @@ proc golden::views::netlist {folder name args} {
 # Writes FOLDER/NAME.sch, NAME.sym and NAME.spice from the drawing and
 # the sizes dict. Every file is made in a staging folder first, so that
 # a failure leaves none of them behind.
-proc golden::views::build {sizes folder name source} {
+proc golden::views::build {sizes folder name source {bounds {}}} {
     variable root
     variable drawing
     set drawing_path [file join $root $drawing]
@@ -417,6 +419,11 @@ proc golden::views::build {sizes folder name source} {
     set text [slurp $drawing_path]
     set schematic [fill $text $sizes \
         "Filled from $shown and $source by bin/golden size or views (make sizes). Do not edit." $shown]
+
+    # The channel's own rules, where the caller gives the bounds
+    if {[llength $bounds]} {
+        golden::drawn::check $sizes $bounds $source
+    }
     set symbol [symbol [ports [records $text $shown]] \
         "Generated from the ports of $shown by bin/golden size or views (make sizes). Do not edit."]
 

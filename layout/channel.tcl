@@ -323,10 +323,14 @@ proc put_device {geometry dx dy} {
 # Netlist and sizes
 # ------------------------------------------------------------------
 
+# The sizes file is checked against the channel's own rules here too,
+# so that a file edited after the sizing is refused.
 proc load_design {} {
-    global sizes_path wiring_path
+    global sizes_path wiring_path sizes bounds
     uplevel #0 [list source $sizes_path]
     uplevel #0 [list source $wiring_path]
+    uplevel #0 [list source golden/drawn.tcl]
+    golden::drawn::check $sizes $bounds $sizes_path
 }
 
 proc ordered {preferred names} {
@@ -416,9 +420,15 @@ proc ring {row inner side} {
 
     # Body pins, first metal over a run at each near corner
     set y [expr {$side eq "up" ? $y2 + $w / 2 : $y1 - $w / 2}]
+    # The tap contacts of each run stop 0.12 um short of the ring's outer
+    # edge, as the tap must enclose them along the run where no other
+    # ring abuts this one.
+    set edge 24
     foreach a [list [expr {$ox1 + $inset}] [expr {$ox2 - $inset - $tap_run}]] {
         set c [expr {$a + $tap_run}]
-        tap_contact $row $a [expr {$y - 17}] $c [expr {$y + 17}]
+        tap_contact $row [expr {max($a, $ox1 + $edge)}] [expr {$y - 17}] \
+            [expr {min($c, $ox2 - $edge)}] [expr {$y + 17}]
+        rect locali [expr {$a - 16}] [expr {$y - 17}] [expr {$c + 16}] [expr {$y + 17}]
         rect viali $a [expr {$y - 17}] $c [expr {$y + 17}]
         rect metal1 [expr {$a - 12}] [expr {$y - 23}] [expr {$c + 12}] [expr {$y + 23}]
     }

@@ -29,7 +29,7 @@ set channel_devices {
     MN4   nfet_g5v0d10v5     {x     ncas  s2   vss}
     ML1   nfet_g5v0d10v5     {s1    f1    vss  vss}
     ML2   nfet_g5v0d10v5     {s2    f1    vss  vss}
-    MS    nfet_g5v0d10v5     {gate  ncas  x    vss}
+    MS    nfet_05v0_nvt      {gate  ncas  x    vss}
     MG    pfet_g5v0d10v5     {gate  gate  vdd  vdd}
     RP    res_high_po_0p35   {vdd   gate  vss}
     M1    pfet_g5v0d10v5     {sense gate  vdd  vdd}

@@ -8,29 +8,29 @@
 # length of RH. The reasons are in the sizing note of docs/.
 
 set drawn {
-    MNB   {w 4     l 2    m 1}
-    MT    {w 4     l 2    m 8}
-    MNB2  {w 4     l 2    m 1}
-    MPB   {w 8     l 2    m 1}
-    MNB3  {w 4     l 2    m 1}
-    MPB3  {w 1     l 1.5  m 1}
-    MPB4  {w 8     l 2    m 1}
-    MNB4  {w 1     l 4    m 1}
+    MNB   {w 20    l 2    m 2}
+    MT    {w 20    l 2    m 14}
+    MNB2  {w 20    l 2    m 2}
+    MPB   {w 8.4   l 2    m 1}
+    MNB3  {w 20    l 2    m 1}
+    MPB3  {w 1     l 3    m 1}
+    MPB4  {w 4     l 2    m 1}
+    MNB4  {w 1     l 5    m 1}
     MI1   {l 1     m 1}
     MI2   {l 1     m 1}
-    MP1   {w 8     l 2    m 9}
-    MP2   {w 8     l 2    m 9}
-    MC1   {w 4     l 1    m 4}
-    MC2   {w 4     l 1    m 4}
-    MN3   {w 4     l 1    m 2}
-    MN4   {w 4     l 1    m 2}
-    ML1   {w 4     l 2    m 4}
-    ML2   {w 4     l 2    m 4}
-    MS    {w 8     l 0.5  m 1}
+    MP1   {w 8     l 2    m 10}
+    MP2   {w 8     l 2    m 10}
+    MC1   {w 8     l 1    m 4}
+    MC2   {w 8     l 1    m 4}
+    MN3   {w 8     l 1    m 2}
+    MN4   {w 8     l 1    m 2}
+    ML1   {w 8     l 2    m 4}
+    ML2   {w 8     l 2    m 4}
+    MS    {w 16    l 1    m 1}
     RP    {w 0.35  l 20   m 1  series 12}
     RH    {w 0.35  m 1}
     CH    {w 15.7  l 15.7 m 4}
     MR    {w 0.42  l 1    m 1}
     MF    {w 10    l 1    m 1}
-    MFB   {w 4     l 2    m 1}
+    MFB   {w 10    l 2    m 1}
 }

@@ -157,9 +157,45 @@ test header-ss {ss takes the high resistor and capacitor corner} -body {
         [string match *rescap/res_high__cap_high__lin.spice* $text] [llength [regexp -all -inline {\.include} $text]]
 } -result {1 1 1 13}
 
+test header-sf {sf takes its own files and the typical resistor and capacitor corner} -body {
+    set text [golden::gain::header /kit/combined/sky130.lib.spice sf]
+    list [string match *continuous/parameters_fet_sf.spice* $text] [string match *corners/sf.spice* $text] \
+        [string match *corners/sf/specialized_cells.spice* $text] [string match *parameters_res_nom.spice* $text] \
+        [string match *rescap/res_typical__cap_typical.spice* $text] [llength [regexp -all -inline {\.include} $text]]
+} -result {1 1 1 1 1 13}
+
+test header-fs {fs takes its own files} -body {
+    set text [golden::gain::header /kit/combined/sky130.lib.spice fs]
+    list [string match *parameters_fet_fs.spice* $text] [string match *corners/fs.spice* $text] \
+        [string match *_sf* $text]
+} -result {1 1 0}
+
+test header-corner {a corner given apart from the process replaces the rescap files} -body {
+    set text [golden::gain::header /kit/combined/sky130.lib.spice ss res_low__cap_low]
+    list [string match *parameters_fet_ss.spice* $text] [string match *parameters_res_low.spice* $text] \
+        [string match *parameters_cap_low.spice* $text] [string match *rescap/res_low__cap_low.spice* $text] \
+        [string match *rescap/res_low__cap_low__lin.spice* $text] [string match *high* $text]
+} -result {1 1 1 1 1 0}
+
+test header-corner-split {resistors and capacitors may take different corners} -body {
+    set text [golden::gain::header /kit/combined/sky130.lib.spice tt res_high__cap_low]
+    list [string match *parameters_res_high.spice* $text] [string match *parameters_cap_low.spice* $text] \
+        [string match *rescap/res_high__cap_low.spice* $text]
+} -result {1 1 1}
+
+test header-corner-own {the process's own corner given by name changes nothing} -body {
+    string equal [golden::gain::header /kit/combined/sky130.lib.spice ff] \
+        [golden::gain::header /kit/combined/sky130.lib.spice ff res_low__cap_low]
+} -result 1
+
 test header-unknown {a process without a resistor corner is refused} -body {
-    refusal {golden::gain::header /kit/combined/sky130.lib.spice sf}
+    refusal {golden::gain::header /kit/combined/sky130.lib.spice mc}
 } -result {GOLDEN GAIN}
+
+test header-corner-unknown {a corner that the kit lacks is refused} -body {
+    list [refusal {golden::gain::header /kit/combined/sky130.lib.spice tt res_nom__cap_nom}] \
+        [refusal {golden::gain::header /kit/combined/sky130.lib.spice tt high}]
+} -result {{GOLDEN GAIN} {GOLDEN GAIN}}
 
 # ------------------------------------------------------------------
 # Refusals before any run

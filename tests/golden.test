@@ -139,4 +139,74 @@ test golden-size-garbled-constants {size refuses a constants file that does not 
         [file exists [file join $work spectroscopy sizes.tcl]]
 } -result {1 1 0}
 
+# ------------------------------------------------------------------
+# Bad profiles: refused, and nothing left behind
+# ------------------------------------------------------------------
+# Three are refused by the profile reader, two by the sizing once it has
+# measured the draft's gain. The sizing cases reuse the built constants,
+# and start from a build folder that holds an earlier run's outputs.
+set size_cases [file join $root tests cases size]
+set built_constants [file join $root build spectroscopy constants.tcl]
+testConstraint constants [file readable $built_constants]
+
+proc stale {folder} {
+    file mkdir $folder
+    foreach file {sizes.tcl budget.md budget.csv equations.txt margins.md spectroscopy.sch spectroscopy.sym spectroscopy.spice} {
+        set channel [open [file join $folder $file] w]
+        puts $channel "an earlier run's output"
+        close $channel
+    }
+}
+
+proc sized {case} {
+    global work root size_cases built_constants
+    fresh
+    file mkdir [file join $work profile]
+    file copy [file join $size_cases $case.profile] [file join $work profile spectroscopy.profile]
+    file copy [file join $root profiles spectroscopy.drawn.tcl] [file join $work profile spectroscopy.drawn.tcl]
+    set folder [file join $work build spectroscopy]
+    stale $folder
+    file copy $built_constants [file join $folder constants.tcl]
+    set result [golden size -build [file join $work build] [file join $work profile spectroscopy.profile]]
+    set left [lsort [glob -nocomplain -tails -directory $folder -types f *]]
+    list [lindex $result 0] [lindex $result 1] $left [file exists [file join $folder size final]]
+}
+
+test bad-vdd-rating {a supply of 12 V is refused by the reader, nothing written} -setup {
+    fresh
+} -body {
+    set result [golden size -build $work [file join $cases vdd_twelve.profile]]
+    list [lindex $result 0] [regexp {vdd_twelve.profile:6: key vdd:} [lindex $result 1]] \
+        [glob -nocomplain -directory $work *]
+} -result {1 1 {}}
+
+test bad-peaking-time {a peaking time of 1e-15 s is refused on the slope line} -setup {
+    fresh
+} -body {
+    set result [golden size -build $work [file join $cases peaking_time_femto.profile]]
+    list [lindex $result 0] [regexp {peaking_time_femto.profile:3: key slope_max:} [lindex $result 1]] \
+        [glob -nocomplain -directory $work *]
+} -result {1 1 {}}
+
+test bad-slope {a slope under the profile's own pulse is refused} -setup {
+    fresh
+} -body {
+    set result [golden size -build $work [file join $cases slope_max_below_pulse.profile]]
+    list [lindex $result 0] [regexp {slope_max_below_pulse.profile:3: key slope_max:} [lindex $result 1]] \
+        [glob -nocomplain -directory $work *]
+} -result {1 1 {}}
+
+test bad-cgp {a Cgp of 5 nF asks for a sink the OTA cannot give: refused before the views, and no output left} -constraints constants -body {
+    lassign [sized cgp_huge] status message left final
+    list $status [string match "*sink rule: lambda * asks for *A of sink, while the OTA sinks*" $message] $left $final
+} -result {1 1 constants.tcl 0}
+
+# A 0.2 pF hold capacitance would also put A0,max past the C.9 bound, but
+# the pair it asks for sits at its sigma floor, and the draft's margins
+# refuse that first: the tail leaves saturation at a 0.5 V peak.
+test bad-hold-cap {a 0.2 pF hold capacitance is refused by the draft's margins, and no output left} -constraints constants -body {
+    lassign [sized hold_cap_small] status message left final
+    list $status [string match "MT near the peak at 0.5 V, ff_*" $message] $left $final
+} -result {1 1 constants.tcl 0}
+
 cleanupTests

@@ -87,6 +87,24 @@ test profile-input-min-above {input_min just above input_max} -body {
 } -returnCodes error -errorCode {GOLDEN PROFILE} \
   -result [refused input_min_above 8 input_min "value 2.5001 must not exceed input_max (2.5)"]
 
+# The spectroscopy pulse, 2.2 V over a 1 us peaking time, rises at most at
+# 0.852 * 2.2 / 0.5e-6 = 3.7488e6 V/s.
+test profile-slope-max-above-pulse {slope just above the largest slope of the pulse} -body {
+    value slope_max_above_pulse slope_max
+} -result 3748900.0
+
+test profile-slope-max-below-pulse {slope just below the largest slope of the pulse} -body {
+    golden::profile::read [case slope_max_below_pulse]
+} -returnCodes error -errorCode {GOLDEN PROFILE} \
+  -result [refused slope_max_below_pulse 3 slope_max \
+      "value 3.7487e6 must not be below the largest slope of the CR-RC2 pulse (3.7488e+06)"]
+
+test profile-peaking-time-femto {peaking time of 1e-15 s, charged to slope_max} -body {
+    golden::profile::read [case peaking_time_femto]
+} -returnCodes error -errorCode {GOLDEN PROFILE} \
+  -result [refused peaking_time_femto 3 slope_max \
+      "value 3.75e6 must not be below the largest slope of the CR-RC2 pulse (3.7488e+15)"]
+
 test profile-baseline-inside {baseline just below input_min} -body {
     value baseline_inside baseline
 } -result 0.4999
@@ -166,6 +184,20 @@ test profile-slope-max-negative {negative slope} -body {
 test profile-vdd-inside {smallest supply with every input below it} -body {
     golden::profile::read [case vdd_inside]
 } -result {name spectroscopy slope_max 3750000.0 hold_cap 2e-12 accuracy 0.01 vdd 1e-6 cgp 5e-14 input_min 5e-7 input_max 5e-7 baseline 0.0 peaking_time 1e-6}
+
+test profile-vdd-rated {supply at the device rating} -body {
+    value vdd_rated vdd
+} -result 5.0
+
+test profile-vdd-over {supply just past the device rating} -body {
+    golden::profile::read [case vdd_over]
+} -returnCodes error -errorCode {GOLDEN PROFILE} \
+  -result [refused vdd_over 6 vdd "value 5.01 must not exceed the rated supply (5.0)"]
+
+test profile-vdd-twelve {12 V supply} -body {
+    golden::profile::read [case vdd_twelve]
+} -returnCodes error -errorCode {GOLDEN PROFILE} \
+  -result [refused vdd_twelve 6 vdd "value 12 must not exceed the rated supply (5.0)"]
 
 # vdd 0 also puts input_max above vdd, but on a later line.
 test profile-vdd-zero {zero supply} -body {
@@ -300,6 +332,12 @@ test profile-two-faults-range-first {range fault on line 4, bad number on line 9
     golden::profile::read [case two_faults_range_first]
 } -returnCodes error -errorCode {GOLDEN PROFILE} \
   -result [refused two_faults_range_first 4 input_max "value 3.3 must be below vdd (3.3)"]
+
+# The slope rule needs peaking_time, so only the bad number is reported.
+test profile-peaking-time-garbled {bad peaking time with a slope below any pulse} -body {
+    golden::profile::read [case peaking_time_garbled]
+} -returnCodes error -errorCode {GOLDEN PROFILE} \
+  -result [refused peaking_time_garbled 11 peaking_time "value 1.0us is not a plain number"]
 
 # ------------------------------------------------------------------
 # Files

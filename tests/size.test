@@ -291,35 +291,85 @@ test pair-no-avt {constants without the pair's Avt fail} -body {
 # ------------------------------------------------------------------
 # Eq. 18: 0.01 x 3.3 / (2 pF x 3.75e6) = 4400 Ohm. A strip of 1200 Ohm/um and
 # 300 Ohm of ends is 3.41 um long, 4392 Ohm. Eq. 17 in the derivation
-# notes' form at a 15 MHz pole: 1 / (2 pi 15e6 x 2 pF) = 5305.16 Ohm, so
-# the window is empty (the paper's printed 4 / (omega_a Ch) would be
-# 21221 Ohm).
+# notes' form at a 15 MHz pole: 1 / (2 pi 15e6 x 2 pF) = 5305.16 Ohm, which
+# asks for (5305.16 - 300) / 1200 = 4.171 um, so the window is empty (the
+# paper's printed 4 / (omega_a Ch) would be 21221 Ohm).
+set strip {tt_27 {per_um 1200 ends 300}}
+
+proc pole_at {hertz} {
+    return [list tt_27 [list pole $hertz]]
+}
+
 test rh-hand {Rh by hand, with an empty window reported} -body {
-    set found [golden::size::rh $profile {per_um 1200 ends 300} [expr {2 * acos(-1) * 15e6}]]
+    set found [golden::size::rh $profile $strip [pole_at 15e6]]
     list [near [dict get $found accuracy] 4400] [dict get $found length] [near [dict get $found value] 4392] \
-        [near [dict get $found stability] 5305.165] [dict get $found window] [dict get $found stable] \
+        [near [dict get $found stability] 5305.165] [near [dict get $found l_min] 4.170971] \
+        [dict get $found window] [dict get $found pole_point] \
         [near [dict get $found triangular] -0.032940] [near [dict get $found shaped] -1.69750e-4]
-} -result {ok 3.41 ok ok empty 0 ok ok}
+} -result {ok 3.41 ok ok ok empty tt_27 ok ok}
 
 test rh-open {a fast pole opens the window} -body {
-    set found [golden::size::rh $profile {per_um 1200 ends 300} 1e9]
-    list [dict get $found window] [dict get $found stable]
-} -result {open 1}
+    dict get [golden::size::rh $profile $strip [pole_at 1e9]] window
+} -result {open}
 
-# The drawn 4392 Ohm against Eq. 17 bounds of 4391 and 4393 Ohm, that is
-# omega_a = 1 / (bound x 2 pF)
+test rh-unknown {before the poles are known the window is not judged} -body {
+    set found [golden::size::rh $profile $strip {}]
+    list [dict get $found length] [dict get $found window]
+} -result {3.41 unknown}
+
+# The drawn 3.41 um against Eq. 17 bounds of 4391 and 4393 Ohm, that is
+# lengths of 3.4092 and 3.4108 um, at poles of 1 / (2 pi bound x 2 pF)
 test rh-stable-edge {Eq. 17 just under and just over the drawn Rh} -body {
-    set under [golden::size::rh $profile {per_um 1200 ends 300} [expr {1 / (4391 * 2e-12)}]]
-    set over [golden::size::rh $profile {per_um 1200 ends 300} [expr {1 / (4393 * 2e-12)}]]
-    list [dict get $under stable] [dict get $over stable]
-} -result {1 0}
+    set pi [expr {acos(-1)}]
+    set under [golden::size::rh $profile $strip [pole_at [expr {1 / (2 * $pi * 4391 * 2e-12)}]]]
+    set over [golden::size::rh $profile $strip [pole_at [expr {1 / (2 * $pi * 4393 * 2e-12)}]]]
+    list [dict get $under window] [dict get $over window]
+} -result {open empty}
+
+# Two points: ss_85 with 15 % more resistance binds Eq. 18,
+# (4400 - 345) / 1380 = 2.938 um, drawn 2.93 um; its 20 MHz pole binds
+# Eq. 17, 3978.87 Ohm or (3978.87 - 345) / 1380 = 2.633 um, against tt_27's
+# 30 MHz, 2652.58 Ohm or 1.960 um. At tt_27 the strip is 3816 Ohm.
+set strips {tt_27 {per_um 1200 ends 300} ss_85 {per_um 1380 ends 345}}
+set poles {tt_27 {pole 30e6} ss_85 {pole 20e6}}
+
+test rh-corners {Eq. 18 at the high point, Eq. 17 at the slow one} -body {
+    set found [golden::size::rh $profile $strips $poles]
+    list [dict get $found length] [near [dict get $found l_max] 2.938406] \
+        [near [dict get $found l_min] 2.633242] [near [dict get $found stability] 3978.874] \
+        [dict get $found pole_point] [near [dict get $found value] 3816] \
+        [near [dict get $found values ss_85] 4388.4] [dict get $found window]
+} -result {2.93 ok ok ok ss_85 ok ok open}
+
+test rh-corners-order {the same points in the other order give the same window} -body {
+    set found [golden::size::rh $profile [dict create ss_85 [dict get $strips ss_85] tt_27 [dict get $strips tt_27]] \
+        [dict create ss_85 {pole 20e6} tt_27 {pole 30e6}]]
+    list [dict get $found length] [near [dict get $found l_min] 2.633242] [dict get $found pole_point]
+} -result {2.93 ok ss_85}
+
+test rh-corners-swapped {the slow pole at the other point moves the stability bound} -body {
+    set found [golden::size::rh $profile $strips {tt_27 {pole 20e6} ss_85 {pole 30e6}}]
+    list [near [dict get $found l_min] 3.065729] [dict get $found pole_point] [dict get $found window]
+} -result {ok tt_27 empty}
+
+test rh-no-budget-point {strips without the budget point fail} -body {
+    refusal {golden::size::rh $profile {ss_85 {per_um 1380 ends 345}} {}}
+} -result {GOLDEN SIZE}
+
+test rh-pole-without-strip {a pole at a point with no strip fails} -body {
+    refusal {golden::size::rh $profile $strip {ff_85 {pole 30e6}}}
+} -result {GOLDEN SIZE}
 
 test rh-ends {a bound below the strip's ends fails} -body {
-    refusal {golden::size::rh $profile {per_um 1200 ends 4500} 1e9}
+    refusal {golden::size::rh $profile {tt_27 {per_um 1200 ends 4500}} [pole_at 1e9]}
 } -result {GOLDEN SIZE}
 
 test rh-garbled {a strip resistance that is not a number fails} -body {
-    refusal {golden::size::rh $profile {per_um many ends 300} 1e9}
+    refusal {golden::size::rh $profile {tt_27 {per_um many ends 300}} [pole_at 1e9]}
+} -result {GOLDEN SIZE}
+
+test rh-garbled-pole {a pole that is not a number fails} -body {
+    refusal {golden::size::rh $profile $strip [pole_at fast]}
 } -result {GOLDEN SIZE}
 
 test strip-hand {per-length and end resistance from two strips} -body {
@@ -334,7 +384,7 @@ test strip-reversed {a long strip that does not exceed the short one fails} -bod
 # ------------------------------------------------------------------
 # Budget
 # ------------------------------------------------------------------
-set rh [golden::size::rh $profile {per_um 1200 ends 300} 1e9]
+set rh [golden::size::rh $profile $strip [pole_at 1e9]]
 set gain {a0max 150 cg 30e-15 gate 2.3 offset {0.0072 0.0065 0.006}}
 proc terms {budget} {
     set values {}

@@ -131,7 +131,7 @@ N 1440 -175 1530 -175 {}
 N 1530 -175 1620 -175 {}
 N 1620 -175 1620 -200 {}
 C {lab_wire.sym} 1530 -175 0 0 {name=l39 sig_type=std_logic lab=x}
-C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 1600 -230 0 0 {name=MS W=1 L=1 nf=1 mult=1 body=vss model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet3_05v0_nvt.sym} 1600 -230 0 0 {name=MS W=1 L=1 nf=1 mult=1 body=vss model=nfet_05v0_nvt spiceprefix=X}
 C {lab_pin.sym} 1580 -230 0 0 {name=l40 sig_type=std_logic lab=ncas}
 N 1620 -260 1620 -320 {}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 1720 -400 0 0 {name=MG W=1 L=1 nf=1 mult=1 body=vdd model=pfet_g5v0d10v5 spiceprefix=X}

@@ -19,18 +19,18 @@ C {ipin.sym} 1380 -150 0 1 {name=p3 lab=in}
 C {opin.sym} 2560 -85 0 0 {name=p4 lab=out}
 C {ipin.sym} 2220 -100 0 0 {name=p5 lab=rst}
 C {ipin.sym} 40 -20 0 0 {name=p6 lab=ibias}
-C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 120 50 0 0 {name=MNB W=4 L=2 nf=1 mult=1 body=vss model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 120 50 0 0 {name=MNB W=20 L=2 nf=1 mult=2 body=vss model=nfet_g5v0d10v5 spiceprefix=X}
 N 100 50 100 -20 {}
 N 100 -20 140 -20 {}
 N 140 -20 140 20 {}
 N 40 -20 100 -20 {}
 N 140 80 140 100 {}
 C {lab_pin.sym} 140 100 0 1 {name=l7 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 300 50 0 0 {name=MNB2 W=4 L=2 nf=1 mult=1 body=vss model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 300 50 0 0 {name=MNB2 W=20 L=2 nf=1 mult=2 body=vss model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 280 50 0 0 {name=l8 sig_type=std_logic lab=ibias}
 N 320 80 320 100 {}
 C {lab_pin.sym} 320 100 0 1 {name=l9 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 300 -400 0 0 {name=MPB W=8 L=2 nf=1 mult=1 body=vdd model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 300 -400 0 0 {name=MPB W=8.4 L=2 nf=1 mult=1 body=vdd model=pfet_g5v0d10v5 spiceprefix=X}
 N 320 -430 320 -450 {}
 C {lab_pin.sym} 320 -450 0 1 {name=l10 sig_type=std_logic lab=vdd}
 N 280 -400 280 -340 {}
@@ -39,11 +39,11 @@ N 320 -370 320 -340 {}
 N 320 -340 320 -200 {}
 N 320 -200 320 20 {}
 C {lab_pin.sym} 320 -200 0 1 {name=l11 sig_type=std_logic lab=pb}
-C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 480 50 0 0 {name=MNB3 W=4 L=2 nf=1 mult=1 body=vss model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 480 50 0 0 {name=MNB3 W=20 L=2 nf=1 mult=1 body=vss model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 460 50 0 0 {name=l12 sig_type=std_logic lab=ibias}
 N 500 80 500 100 {}
 C {lab_pin.sym} 500 100 0 1 {name=l13 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 480 -400 0 0 {name=MPB3 W=1 L=1.5 nf=1 mult=1 body=vdd model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 480 -400 0 0 {name=MPB3 W=1 L=3 nf=1 mult=1 body=vdd model=pfet_g5v0d10v5 spiceprefix=X}
 N 500 -430 500 -450 {}
 C {lab_pin.sym} 500 -450 0 1 {name=l14 sig_type=std_logic lab=vdd}
 N 460 -400 460 -340 {}
@@ -52,11 +52,11 @@ N 500 -370 500 -340 {}
 N 500 -340 500 -200 {}
 N 500 -200 500 20 {}
 C {lab_pin.sym} 500 -200 0 1 {name=l15 sig_type=std_logic lab=pcas}
-C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 660 -400 0 0 {name=MPB4 W=8 L=2 nf=1 mult=1 body=vdd model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 660 -400 0 0 {name=MPB4 W=4 L=2 nf=1 mult=1 body=vdd model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 640 -400 0 0 {name=l16 sig_type=std_logic lab=pb}
 N 680 -430 680 -450 {}
 C {lab_pin.sym} 680 -450 0 1 {name=l17 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 660 50 0 0 {name=MNB4 W=1 L=4 nf=1 mult=1 body=vss model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 660 50 0 0 {name=MNB4 W=1 L=5 nf=1 mult=1 body=vss model=nfet_g5v0d10v5 spiceprefix=X}
 N 680 80 680 100 {}
 C {lab_pin.sym} 680 100 0 1 {name=l18 sig_type=std_logic lab=vss}
 N 640 50 640 -10 {}
@@ -65,31 +65,31 @@ N 680 20 680 -10 {}
 N 680 -10 680 -200 {}
 N 680 -200 680 -370 {}
 C {lab_pin.sym} 680 -200 0 1 {name=l19 sig_type=std_logic lab=ncas}
-C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 900 -400 0 0 {name=MP1 W=8 L=2 nf=1 mult=9 body=vdd model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 900 -400 0 0 {name=MP1 W=8 L=2 nf=1 mult=10 body=vdd model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 880 -400 0 0 {name=l20 sig_type=std_logic lab=pb}
 N 920 -430 920 -450 {}
 C {lab_pin.sym} 920 -450 0 1 {name=l21 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 900 -250 0 0 {name=MC1 W=4 L=1 nf=1 mult=4 body=vdd model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 900 -250 0 0 {name=MC1 W=8 L=1 nf=1 mult=4 body=vdd model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 880 -250 0 0 {name=l22 sig_type=std_logic lab=pcas}
-C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 900 -100 0 0 {name=MN3 W=4 L=1 nf=1 mult=2 body=vss model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 900 -100 0 0 {name=MN3 W=8 L=1 nf=1 mult=2 body=vss model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 880 -100 0 0 {name=l23 sig_type=std_logic lab=ncas}
-C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 940 50 0 1 {name=ML1 W=4 L=2 nf=1 mult=4 body=vss model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 940 50 0 1 {name=ML1 W=8 L=2 nf=1 mult=4 body=vss model=nfet_g5v0d10v5 spiceprefix=X}
 N 920 80 920 100 {}
 C {lab_pin.sym} 920 100 0 0 {name=l24 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 1460 -400 0 1 {name=MP2 W=8 L=2 nf=1 mult=9 body=vdd model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 1460 -400 0 1 {name=MP2 W=8 L=2 nf=1 mult=10 body=vdd model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1480 -400 0 1 {name=l25 sig_type=std_logic lab=pb}
 N 1440 -430 1440 -450 {}
 C {lab_pin.sym} 1440 -450 0 0 {name=l26 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 1460 -250 0 1 {name=MC2 W=4 L=1 nf=1 mult=4 body=vdd model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 1460 -250 0 1 {name=MC2 W=8 L=1 nf=1 mult=4 body=vdd model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1480 -250 0 1 {name=l27 sig_type=std_logic lab=pcas}
-C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 1460 -100 0 1 {name=MN4 W=4 L=1 nf=1 mult=2 body=vss model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 1460 -100 0 1 {name=MN4 W=8 L=1 nf=1 mult=2 body=vss model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1480 -100 0 1 {name=l28 sig_type=std_logic lab=ncas}
-C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 1420 50 0 0 {name=ML2 W=4 L=2 nf=1 mult=4 body=vss model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 1420 50 0 0 {name=ML2 W=8 L=2 nf=1 mult=4 body=vss model=nfet_g5v0d10v5 spiceprefix=X}
 N 1440 80 1440 100 {}
 C {lab_pin.sym} 1440 100 0 1 {name=l29 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet3_05v0_nvt.sym} 1060 -150 0 0 {name=MI1 W=21.74 L=1 nf=1 mult=1 body=vss model=nfet_05v0_nvt spiceprefix=X}
-C {sky130_fd_pr/nfet3_05v0_nvt.sym} 1300 -150 0 1 {name=MI2 W=21.74 L=1 nf=1 mult=1 body=vss model=nfet_05v0_nvt spiceprefix=X}
-C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 1160 -40 0 0 {name=MT W=4 L=2 nf=1 mult=8 body=vss model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet3_05v0_nvt.sym} 1060 -150 0 0 {name=MI1 W=23.24 L=1 nf=1 mult=1 body=vss model=nfet_05v0_nvt spiceprefix=X}
+C {sky130_fd_pr/nfet3_05v0_nvt.sym} 1300 -150 0 1 {name=MI2 W=23.24 L=1 nf=1 mult=1 body=vss model=nfet_05v0_nvt spiceprefix=X}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 1160 -40 0 0 {name=MT W=20 L=2 nf=1 mult=14 body=vss model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1140 -40 0 0 {name=l30 sig_type=std_logic lab=ibias}
 N 1180 -10 1180 10 {}
 C {lab_pin.sym} 1180 10 0 1 {name=l31 sig_type=std_logic lab=vss}
@@ -133,7 +133,7 @@ N 1440 -175 1530 -175 {}
 N 1530 -175 1620 -175 {}
 N 1620 -175 1620 -200 {}
 C {lab_wire.sym} 1530 -175 0 0 {name=l39 sig_type=std_logic lab=x}
-C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 1600 -230 0 0 {name=MS W=8 L=0.5 nf=1 mult=1 body=vss model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet3_05v0_nvt.sym} 1600 -230 0 0 {name=MS W=16 L=1 nf=1 mult=1 body=vss model=nfet_05v0_nvt spiceprefix=X}
 C {lab_pin.sym} 1580 -230 0 0 {name=l40 sig_type=std_logic lab=ncas}
 N 1620 -260 1620 -320 {}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 1720 -400 0 0 {name=MG W=0.42 L=0.5 nf=1 mult=23 body=vdd model=pfet_g5v0d10v5 spiceprefix=X}
@@ -159,7 +159,7 @@ C {lab_pin.sym} 2080 -450 0 1 {name=l46 sig_type=std_logic lab=vdd}
 N 2040 -320 2040 -400 {}
 N 2080 -370 2080 -300 {}
 C {lab_pin.sym} 2080 -300 0 1 {name=l47 sig_type=std_logic lab=sense}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2080 -250 0 0 {name=RH L=3.45 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2080 -250 0 0 {name=RH L=2.94 model=res_high_po_0p35 spiceprefix=X mult=1}
 N 2080 -300 2080 -280 {}
 C {lab_pin.sym} 2060 -250 0 0 {name=l48 sig_type=std_logic lab=vss}
 N 2080 -220 2080 -150 {}
@@ -179,7 +179,7 @@ C {sky130_fd_pr/nfet3_05v0_nvt.sym} 2420 -150 0 0 {name=MF W=10 L=1 nf=1 mult=1 
 N 2440 -180 2440 -200 {}
 C {lab_pin.sym} 2440 -200 0 1 {name=l52 sig_type=std_logic lab=vdd}
 N 2280 -150 2400 -150 {}
-C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 2420 -20 0 0 {name=MFB W=4 L=2 nf=1 mult=1 body=vss model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 2420 -20 0 0 {name=MFB W=10 L=2 nf=1 mult=1 body=vss model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2400 -20 0 0 {name=l53 sig_type=std_logic lab=ibias}
 N 2440 10 2440 30 {}
 C {lab_pin.sym} 2440 30 0 1 {name=l54 sig_type=std_logic lab=vss}

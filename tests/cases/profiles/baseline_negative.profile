@@ -1,6 +1,6 @@
 # baseline just below zero
 name            spectroscopy
-slope_max       3.75e6
+slope_max       4.3e6
 hold_cap        2.0e-12
 accuracy        0.01
 vdd             3.3

@@ -1,6 +1,6 @@
 # bad number on an earlier line than a range fault
 name            spectroscopy
-slope_max       3.75e6
+slope_max       5.2e6
 hold_cap        2p
 accuracy        0.01
 vdd             3.3

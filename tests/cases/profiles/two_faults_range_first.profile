@@ -1,6 +1,6 @@
 # range fault on an earlier line than a bad number
 name            spectroscopy
-slope_max       3.75e6
+slope_max       5.2e6
 input_max       3.3
 accuracy        0.01
 vdd             3.3

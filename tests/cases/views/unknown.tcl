@@ -32,3 +32,8 @@ set sizes {
     M1    {w 0.42  l 0.5   m 4}
     MG    {w 0.42  l 0.5   m 17}
 }
+
+set bounds {
+    hold_cap 0.5e-12
+    RH       {l_min 2.5 l_max 3}
+}

@@ -1,0 +1,11 @@
+# 12 V supply
+name            spectroscopy
+slope_max       3.75e6
+hold_cap        2.0e-12
+accuracy        0.01
+vdd             12
+cgp             50e-15
+input_min       0.5
+input_max       2.5
+baseline        0.3
+peaking_time    1.0e-6

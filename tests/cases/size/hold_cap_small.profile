@@ -1,0 +1,18 @@
+# hold capacitance of 0.2 pF, ten times under the drawn CH
+
+name            spectroscopy
+
+# Hold
+slope_max       3.75e6          # V/s
+hold_cap        2.0e-13         # F
+accuracy        0.01
+
+# Supply and OTA load
+vdd             3.3             # V
+cgp             50e-15          # F
+
+# Input
+input_min       0.5             # V
+input_max       2.5             # V
+baseline        0.3             # V
+peaking_time    1.0e-6          # s

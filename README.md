@@ -44,9 +44,9 @@ The build and the tests need the tools below, all found on the PATH, and the sky
 | Command | What it does |
 |---|---|
 | `bin/golden constants PROFILE` | measures mu Cox, VT, Cox, eta, xi and Avt of the profile's devices and the M1 drive data (the gate that carries Ch V'imax, and mu Cox and VT of M1's device fitted at each drive point), and writes `build/NAME/constants.tcl` with the deck of each value |
-| `bin/golden size PROFILE` | sizes M1 (Eq. 1, with Eq. 2 beside it), checks its drive margin of 0.3 V over the OTA's lowest output at ss, 3.0 V, -40 C and 85 C, sizes lambda from C.5 to C.7 with A0,max and Cg measured on a draft netlist with Mg removed, checks the C.9 bound and the sink rule, sizes the input pair from the sigma floor and the offset-coupling trade, and Rh from Eqs. 17 and 18. It writes `build/NAME/sizes.tcl` with the equation behind each size, `budget.md` and `budget.csv`, the ten-term error budget with its allotment, and the channel's views as `bin/golden views` does |
+| `bin/golden size PROFILE` | sizes M1 (Eq. 1, with Eq. 2 beside it), checks its drive margin of 0.3 V over the OTA's lowest output at ss, 3.0 V, -40 C and 85 C, sizes lambda from C.5 to C.7 with A0,max and Cg measured on a draft netlist with Mg removed, checks the C.9 bound and the sink rule, sizes the input pair from the sigma floor and the offset-coupling trade, and Rh as the longest strip that meets Eq. 18 at the nine corner points, inside the window that Eq. 17 leaves there. It holds the draft and the final netlist to the margins of Section 4.3. It writes `build/NAME/sizes.tcl` with the equation behind each size and the bounds that the readers of the file check, `budget.md` and `budget.csv`, the ten-term error budget with its allotment, `margins.md`, and the channel's views as `bin/golden views` does. A failed check writes none of these and removes those of an earlier run |
 | `bin/golden gain PROFILE` | measures A0,max (the 10 Hz gain from the input to `gate` with Mg removed, at a gate held 1 V below vdd), Cg at `gate` with and without the poly edge capacitance, and the OTA's sink current at the full-slope gate voltage, at the nine corner points, and writes `build/NAME/gain.tcl` (`make gain`). The size command runs the same measurement on its draft netlist |
-| `bin/golden views SIZES FOLDER NAME` | fills the drawing `xschem/channel.sch` with the sizes of a sizes file and writes `FOLDER/NAME.sch`, the symbol `NAME.sym` and the xschem netlist `NAME.spice`. A device of the drawing with no size, a size with no device in the drawing, or a size that is not a number fails, and nothing is written |
+| `bin/golden views SIZES FOLDER NAME` | fills the drawing `xschem/channel.sch` with the sizes of a sizes file and writes `FOLDER/NAME.sch`, the symbol `NAME.sym` and the xschem netlist `NAME.spice`. A device of the drawing with no size, a size with no device in the drawing, a size that is not a number, or a sizes file that breaks a rule of Section 4.3 fails, and nothing is written |
 | `bin/golden bench TESTBENCH DECK` | netlists a testbench drawing with xschem into a sign-off deck: the drawing's first text is the title line, and the subcircuits of the cells that it places are left out, since `signoff` supplies the netlist under test |
 | `bin/golden yaml PROFILE` | writes the CACE description `build/NAME/NAME.yaml` from the profile and the specification, and checks its limits against the specification's rows (`make yaml`) |
 | `bin/golden datasheet -cace CACE -extracted NETLIST PROFILE` | runs CACE with that description on the extracted netlist and writes `docs/datasheet/` (`make datasheet`, Section 6) |
@@ -54,7 +54,7 @@ The build and the tests need the tools below, all found on the PATH, and the sky
 | `bin/golden invariants PROFILE` | runs the isolating benches of `invariants/` on the sized channel's netlist and compares each with its budget term (`make invariants`, Section 4.1) |
 | `bin/golden --help` | prints the usage |
 
-A profile that is missing a key, has an unknown key, a value that is not a number or a value out of range is refused with its file, line and key, and nothing is written. Each ngspice run has its own folder under `build/NAME/constants/` and one thread, and a failed run, a figure that did not print or an unparsed line stops the tool with the deck's name. Every kind of constant is compared at one point with a hand calculation or a second simulation, and a comparison outside its band (a ratio of 0.7 to 1.4, or 0.95 to 1.05 for the M1 drive current) stops the tool unless it stands in `golden/misses`. The gain command compares its AC gain with a DC secant between two held gate voltages (0.95 to 1.05), its Cg with the one given by the gain's pole and the resistance at `gate`, and its sink current with the tail current that the mirror ratio gives (0.7 to 1.4 each). The size command reports the gain command's three comparisons for its draft netlist, and compares the lowest output found by its gate sweep with an operating point at that gate, and the pull-up built from its measured strip resistance with the resistance at `gate` (0.95 to 1.05 each). It stops with an error when A0,max reaches the C.9 bound, and fails when the sink rule, the drive margin or the budget's allotment is missed.
+A profile that is missing a key, has an unknown key, a value that is not a number or a value out of range is refused with its file, line and key, and nothing is written. A supply above the 5.0 V rating of the channel's devices (g5v0d10v5 and 05v0_nvt) and a slope_max below the largest slope of the profile's own CR-RC2 pulse, 0.852 (input_max - baseline) / (peaking_time / 2), are out of range. Each ngspice run has its own folder under `build/NAME/constants/` and one thread, and a failed run, a figure that did not print or an unparsed line stops the tool with the deck's name. Every kind of constant is compared at one point with a hand calculation or a second simulation, and a comparison outside its band (a ratio of 0.7 to 1.4, or 0.95 to 1.05 for the M1 drive current) stops the tool unless it stands in `golden/misses`. The gain command compares its AC gain with a DC secant between two held gate voltages (0.95 to 1.05), its Cg with the one given by the gain's pole and the resistance at `gate`, and its sink current with the tail current that the mirror ratio gives (0.7 to 1.4 each). The size command reports the gain command's three comparisons for its draft netlist, and compares the lowest output found by its gate sweep with an operating point at that gate, and the pull-up built from its measured strip resistance with the resistance at `gate` (0.95 to 1.05 each). It stops with an error when A0,max reaches the C.9 bound, and fails when the sink rule, the drive margin or the budget's allotment is missed.
 
 ### 4.1 Invariants
 
@@ -78,6 +78,21 @@ A term passes when the bench figure has the budget's sign and lies between 0.7 a
 ### 4.2 Derivation notes
 
 `notes/derivation.md` rederives the paper's Eq. 16 and Appendices A, B and C, and the Section 2.2 equations that the sizing uses. Each step states its assumption, and each approximation is given as a limit or as the leading term of a series. `notes/derivation.py` checks each step in sympy and stops at the first that fails, naming it (`make notes`, 3.4 s on two cores on 2026-12-23). Where the paper's printed text or its references depart from the derivation, the notes give both forms, and the sizing code follows the notes. The one place where that changes a figure is Eq. 17, which the sizing reports as Rh >= 1 / (omega_a Ch) in place of the printed 4 / (omega_a Ch). `bin/golden size` writes the inputs and results of its equations to `build/NAME/equations.txt`. `notes/derivation.py --values` evaluates the notes' forms at those inputs, and `tests/derivation.test` holds every result within 1e-9 relative of them. The same test applies three deliberate mutations of the notes' forms (`tests/cases/derivation/`) to a copy of the script and requires each to fail at its step.
+
+### 4.3 Margins and drawn rules
+
+`bin/golden size` solves the operating point of its draft netlist and of the sized netlist at the nine corner points (`golden/decks/operating.spice`, `golden/margins.tcl`), in the cases below, and fails, naming the device, the case, the corner point and the figure, when a transistor's Vds - Vdsat or a folded branch's current is under its limit. The sized netlist is also run in 40 mismatch samples at tt, 27 C (fixed seeds, two channels a deck), for the branch currents. The table of every device's least margin is written to `build/NAME/margins.md`.
+
+| Case | Condition | Limit |
+|---|---|---|
+| near the peak | input at the baseline, input_min, the middle level and input_max, 1 % of Ch V'imax drawn from `hold` | Vds - Vdsat of 100 mV or more |
+| tracking the full slope | input at input_min, the middle level and input_max, Ch V'imax drawn from `hold` | every transistor saturated (0 mV or more) |
+| holding | `hold` held at input_min, the middle level and input_max, the input at the baseline | Vds - Vdsat of 100 mV or more |
+| every case, every sample | the currents of MC1 and MC2, the two folded branches | 20 % or more of the same branch's current near the peak at the middle level |
+
+A device whose role asks for another region in a case is exempt there, with its reason in `golden/margins.tcl` and in the sizing note: the mirror's diode MG, the output cascode MS and the output side's MC2 and MP2 while holding, the tail MT at the baseline and while holding input_min, and MFB at the baseline.
+
+Every reader of a sizes file, `bin/golden size` before it writes one, `bin/golden views` and the layout generator, holds it to the channel's own rules (`golden/drawn.tcl`): the halves of MI1/MI2, MP1/MP2, MC1/MC2, MN3/MN4 and ML1/ML2 agree in W, L and units, M1 and Mg are drawn from one unit, CH's capacitance from the kit's MiM model at its drawn size lies within 3 % of the profile's hold capacitance, and RH's length lies inside the window that Eq. 18 and the stability bound of the derivation notes give at the nine corner points, which the sizes file carries. `tests/margins.test` and `tests/drawn.test` hold each limit just inside and just past, and `tests/drawn.test` runs the survivors of the random draws (`tests/cases/survivors/`) through these checks.
 
 ## 5 Views
 
