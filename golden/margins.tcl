@@ -51,7 +51,7 @@ namespace eval golden::margins {
         MT  near baseline
             "at the baseline the pair's common source sits within about 0.1 V of vss; the channel reads no peak there, and the OTA keeps the sign of its output on a starved tail"
         MT  holding input_min
-            "while the lowest peak is held, the hold-side device carries the whole tail and its source sits about 0.15 V above vss; the tail keeps its current within about 8 % in weak inversion, and the OTA's output stays at its rail"
+            "while the lowest peak is held, the hold-side device carries the whole tail and its source sits about 0.15 V above vss; the tail keeps its current within about 7 %, and the OTA's output stays at its rail"
         MFB near baseline
             "out sits within about 0.1 V of vss at the baseline, where nothing is read"
     }

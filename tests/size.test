@@ -276,6 +276,22 @@ test pair-units {the area is split over the drawn units} -body {
     dict get [golden::size::pair $profile $constants {MI1 {l 1 m 2}} 80e-6] width
 } -result 9.39
 
+# The tail mirrors MNB's 10 uA by the ratio of m W / L: 14 x 20 / 2
+# against 2 x 20 / 2 is 70 uA, and units of other sizes count by strength
+test tail-ratio {the tail current from the mirror's strength ratio} -body {
+    set one [golden::size::tail_current {MNB {w 20 l 2 m 2} MT {w 20 l 2 m 14}}]
+    set two [golden::size::tail_current {MNB {w 4 l 2 m 1} MT {w 8 l 1 m 3}}]
+    list [format %.6g $one] [format %.6g $two]
+} -result {7e-05 0.00012}
+
+test tail-missing {a tail without its reference fails} -body {
+    refusal {golden::size::tail_current {MT {w 20 l 2 m 14}}}
+} -result {GOLDEN SIZE}
+
+test tail-garbled {a tail width that is not a number fails} -body {
+    refusal {golden::size::tail_current {MNB {w 20 l 2 m 2} MT {w twenty l 2 m 14}}}
+} -result {GOLDEN SIZE}
+
 test pair-no-tail {a tail current that is not positive fails} -body {
     refusal {golden::size::pair $profile $constants $drawn 0}
 } -result {GOLDEN SIZE}

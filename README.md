@@ -141,7 +141,7 @@ The datasheet `docs/datasheet/spectroscopy.md` gives the channel's electrical fi
 
 `make test` compares the committed figure table with the report of its own sign-off run (`make agree`). The worst peak error, supply current, readout gain, linearity and droop at tt, 27 C, and the three error sigmas of the mismatch run, must each agree within 2 %. A datasheet that a design change has left behind therefore fails CI until `make datasheet` is run again and its output committed.
 
-The committed datasheet comes from `make datasheet` on eight cores on 2026-12-23 (CACE run RUN_2026-12-23_19-27-02, 7 min 25 s), on the extracted netlist of a whole `signoff run` of the same layout. For the layout before the common-centroid arrays, a run on two cores (RUN_2026-12-23_12-03-03) and one on eight cores (RUN_2026-12-23_11-45-07) gave the same pulse-train figures to every printed digit and error sigmas within 1e-6 of them, while its droops differed by up to 0.010 V/s (0.104 against 0.114 V/s for the 0.5 V hold at ff, 27 C). A droop below a few hundredths of a volt per second is therefore at the bench's numerical resolution.
+The committed datasheet comes from `make datasheet` on eight cores on 2026-12-24 (CACE run RUN_2026-12-24_00-26-37, 8 min 50 s for the make target), on the extracted netlist of the layout whose whole `signoff run` of 2026-12-23 it agrees with to every printed digit. For the layout before the common-centroid arrays, a run on two cores (RUN_2026-12-23_12-03-03) and one on eight cores (RUN_2026-12-23_11-45-07) gave the same pulse-train figures to every printed digit and error sigmas within 1e-6 of them, while its droops differed by up to 0.010 V/s (0.104 against 0.114 V/s for the 0.5 V hold at ff, 27 C). A droop below a few hundredths of a volt per second is therefore at the bench's numerical resolution.
 
 ## 7 Repository
 

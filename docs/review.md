@@ -8,7 +8,7 @@ Each finding of the plan's design review is listed below with the test or run of
 |---|---|---|
 | DR-1 | M1 as four minimum-length units | `bin/golden size` draws M1 as four 0.42/0.5 um units and solves Eq. 1 for their gate, with Eq. 2's least width reported beside it (`tests/size.test` compares both with a hand calculation). The pulse bench covers it through the peak_error row, and the m1_width_quartered fault, a patch of the sizing that draws one unit and leaves Mg as sized for four, must break peak_error |
 | DR-2 | M1 and mirror at the worst binding point | `bin/golden constants` measures the gate voltage at which M1's four units carry Ch V'imax at tt and at ss, 3.0 V, -40 C and 85 C, and compares the current at that gate with Ch V'imax in a second run. `bin/golden size` sweeps `gate` at those two points with the input overdriven and fails when the full-slope gate is less than 0.3 V above the lowest output at which the OTA still sinks lambda Ch V'imax (margins 1.445 V and 1.512 V). It fails too when the least sink at the full-slope gate is under 1.3 lambda Ch V'imax (63.3 uA against 56.1 uA at lambda 5.75). The peak_error row runs at ss, 3.0 V, -40 C and 85 C in sign-off |
-| DR-3 | input-pair area and the mismatch rows | `bin/golden size` takes the pair's area as the larger of the sigma floor (3.5 mV, 5.98 um2 with the measured Avt) and the trade of Eq. 10 against the refined coupling (21.74 um2, which binds). `tests/size.test` holds a case where each binds. The error_sigma rows (40 samples at tt in sign-off) read 2.6 mV to 2.8 mV. `bin/golden constants` measures Avt of the native pair device from 200-sample Monte Carlo runs at two areas and compares it with a third area |
+| DR-3 | input-pair area and the mismatch rows | `bin/golden size` takes the pair's area as the larger of the sigma floor (3.5 mV, 5.98 um2 with the measured Avt) and the trade of Eq. 10 against the refined coupling (23.24 um2 with the 70 uA tail, which binds). `tests/size.test` holds a case where each binds. The error_sigma rows (40 samples at tt in sign-off) read 2.1 mV to 2.4 mV. `bin/golden constants` measures Avt of the native pair device from 200-sample Monte Carlo runs at two areas and compares it with a third area |
 | DR-4 | invariants that can pass on a clean design | `make invariants` (run by `make test` before the sign-off) benches the M1 terms on a triangular peak at V'imax with a 1 ps fall and compares Eqs. 3 and 5 as one turn-off charge, benches the Eq. 9 terms on slow peaks, and compares each with the budget's estimate for that bench's condition. On a clean copy it passes with eight listed misses printed from `invariants/misses`, each with both figures and the reason (sizing note, Section 9.1). A listed miss whose figures move fails the command. `tests/invariants.test` covers each end of the band, a sign flip, a zero budget, a missing or garbled figure, a missing budget or list, and a changed listed miss, and compares each kind of bench figure with a hand calculation on the built channel |
 | DR-5 | electron mobility reaching a compared figure | Eq. 1 takes mu x Cox with the mobility of Eq. 2, at tt and, with VT and mu Cox fitted at each point, at ss, 3.0 V, -40 C and 85 C. The M1-drive invariant holds M1 at each of those gates and compares its current with Ch V'imax (ratios 1.11, 0.85 and 0.84 in `make invariants` of 2026-12-23), and `invariants/misses` may not list it. The electron_mobility fault of the specification, `tests/faults/electron_mobility.patch`, takes the mobility from the nfet constants; `make invariants` on the patched copy read 0.48, 0.33 and 0.33 of Ch V'imax in the fault run of the 2-core `.ci/run` of 2026-12-23 and prints `invariant failed`, and the fault runs in `signoff run` |
 | DR-6 | sign-off run once in CI | `.ci/run` calls `make test` once, and `make test` calls `signoff run` once. The default `make` target builds only the process constants, sizes, schematic, netlist, layout and LEF |

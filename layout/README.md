@@ -1,6 +1,6 @@
 # Spectroscopy channel layout
 
-The layout of the spectroscopy channel is drawn by `layout/channel.tcl`, a Magic script that places every device with the kit's device generators (`magic::gencell sky130::sky130_fd_pr__...`), draws the matched pairs as common-centroid arrays with end dummies, surrounds each group with one tap ring and wires everything on a fixed track scheme. The wiring is read from `layout/devices.tcl`, a device list kept apart from the drawn schematic `xschem/channel.sch` so that LVS compares two descriptions made apart, and the sizes from `build/spectroscopy/sizes.tcl`, so a new sizes file gives a new layout without any change to the script. With the sizes that `bin/golden size` writes for the spectroscopy channel the block measures 188.4 by 67.4 um, 12699 um2 (`signoff run` of 2026-12-23 on this layout; the layout with one ring per device measured 9891 um2).
+The layout of the spectroscopy channel is drawn by `layout/channel.tcl`, a Magic script that places every device with the kit's device generators (`magic::gencell sky130::sky130_fd_pr__...`), draws the matched pairs as common-centroid arrays with end dummies, surrounds each group with one tap ring and wires everything on a fixed track scheme. The wiring is read from `layout/devices.tcl`, a device list kept apart from the drawn schematic `xschem/channel.sch` so that LVS compares two descriptions made apart, and the sizes from `build/spectroscopy/sizes.tcl`, so a new sizes file gives a new layout without any change to the script. With the sizes that `bin/golden size` writes for the spectroscopy channel the block measures 193.0 by 67.4 um, 13016 um2 (`signoff run` of 2026-12-23 on this layout; the common-centroid layout before the margins were widened measured 12699 um2, and the layout with one ring per device 9891 um2).
 
 ![Floorplan](../docs/spectroscopy_floorplan.png)
 
@@ -42,9 +42,9 @@ The generator computes the order from the two unit counts, so that a new sizes f
 
 | Group | Devices | Unit | Order | Gate |
 |---|---|---|---|---|
-| input pair | MI1, MI2 | 10.87 / 1 um, native | D A B B A D | a column for each unit (`sense`, `in`) |
-| loads | ML1, ML2 | 4 / 2 um | D A B A B B A B A D | one bar on the channel side (`f1`) |
-| sources | MP1, MP2 | 8 / 2 um | D A B A B A B A B B D A A B B A B A B A D | one bar on the channel side (`pb`) |
+| input pair | MI1, MI2 | 11.62 / 1 um, native | D A B B A D | a column for each unit (`sense`, `in`) |
+| loads | ML1, ML2 | 8 / 2 um | D A B A B B A B A D | one bar on the channel side (`f1`) |
+| sources | MP1, MP2 | 8 / 2 um | D A B A B A B A B A B B A B A B A B A B A D | one bar on the channel side (`pb`) |
 | mirror | M1, MG | 0.42 / 0.5 um | D B5 A B5 A B3 A B5 A B5 D | one bar on the far side (`gate`) |
 
 M1 has four units and MG twenty-three, so that lambda is set by units that see the same gradient. The mirror's gate bar runs on the far side of the row, away from the channel, so that no `gate` line crosses the drain lines of M1, and each drain of MG comes up to it in metal2. Its dummies are contacted on the channel side.
@@ -53,7 +53,7 @@ M1 has four units and MG twenty-three, so that lambda is set by units that see t
 
 ## 4 Guard rings and wells
 
-Every block has one closed tap ring (p+ for the NMOS blocks, n+ in the well for the PMOS blocks), 0.29 um wide and 0.5 um clear of the devices and their wires. The contacts of a ring come in runs of 1 um every 3 um, with local interconnect over each run, and first metal only at the two body pins on the channel-side corners, where the ring's columns go down to the supply track, and where a dummy's gate is tied to it. A ring with a full row of contacts and first metal all round extracted to 1739 more supply resistors (3649 in all against 1910 for an earlier order of the same units), and its extracted pulse run at tt, 27 C took 96.1 s against 52.7 s, while its figures differed by at most 0.011 mV (`tclsh layout/supply_merge.tcl` on both on 2026-12-23, with other work on the machine, so the times compare only roughly). One n-well covers the whole upper row, 0.5 um beyond its rings, so that no gap between two wells falls under the well spacing rule.
+Every block has one closed tap ring (p+ for the NMOS blocks, n+ in the well for the PMOS blocks), 0.29 um wide and 0.5 um clear of the devices and their wires. The contacts of a ring come in runs of 1 um every 3 um, with local interconnect over each run, and first metal only at the two body pins on the channel-side corners, where the ring's columns go down to the supply track, and where a dummy's gate is tied to it. The contacts of a body pin's run stop 0.12 um short of the ring's outer edge, as the tap must enclose them along the run (licon.7) where no other ring abuts this one; the first metal and its contacts to local interconnect keep the run's full length. A ring with a full row of contacts and first metal all round extracted to 1739 more supply resistors (3649 in all against 1910 for an earlier order of the same units), and its extracted pulse run at tt, 27 C took 96.1 s against 52.7 s, while its figures differed by at most 0.011 mV (`tclsh layout/supply_merge.tcl` on both on 2026-12-23, with other work on the machine, so the times compare only roughly). One n-well covers the whole upper row, 0.5 um beyond its rings, so that no gap between two wells falls under the well spacing rule.
 
 ## 5 Routing
 
@@ -69,7 +69,7 @@ The channel holds one horizontal metal3 track for each net of the upper row and,
 
 `hold` lies between two bias lines near the top of the lower half, so that only the columns of `sense` and `pb` cross it, and the nets that swing at the peak or at reset (`gate`, `x`, `rst`, `in`) run far from both quiet nets. The `sense` track reaches only the columns of M1, MI1 and RH, at the left of the channel, while `gate` runs from the mirror's bar to the right, so the two cross nowhere.
 
-The wiring capacitances from `sense` and `hold` to the swinging nets, read from the sign-off command's RC extraction by `tclsh layout/coupling.tcl`, are given in the table below. The layout with one ring per device is the netlist of the CI run of 2026-12-23 on commit 08ba276. The new layout is `signoff extract` on this layout on 2026-12-23.
+The wiring capacitances from `sense` and `hold` to the swinging nets, read from the sign-off command's RC extraction by `tclsh layout/coupling.tcl`, are given in the table below. The layout with one ring per device is the netlist of the CI run of 2026-12-23 on commit 08ba276. The figures of this layout come from `make rules` on 2026-12-24, after the margins of the sizing note's Section 8 were widened; the common-centroid layout before that change read the same figures to the printed digit.
 
 | Pair | Limit | One ring per device | This layout |
 |---|---|---|---|
@@ -82,21 +82,21 @@ The wiring capacitances from `sense` and `hold` to the swinging nets, read from 
 | hold - rst | 0.5 fF | 0.218 fF | 0.196 fF |
 | hold - in | 0.5 fF | 0 | 0 |
 
-The couplings to quiet nets are printed but not limited. The largest are `sense` to `d1` (4.23 fF, 7.90 fF before) and `tail` (3.25 fF), the drain and source of MI1 whose gate `sense` is, and `hold` to `pb` and `pcas` (7.62 and 7.16 fF), its neighbour tracks, and to `out` (3.04 fF, 1.09 fF before), which follows `hold` through MF.
+The couplings to quiet nets are printed but not limited. The largest are `sense` to `d1` (4.32 fF, 7.90 fF with one ring per device) and `tail` (3.34 fF), the drain and source of MI1 whose gate `sense` is, and `hold` to `pb` and `pcas` (7.90 and 7.16 fF), its neighbour tracks, and to `out` (3.04 fF, 1.09 fF with one ring per device), which follows `hold` through MF.
 
-The supply check (`tclsh layout/supply_merge.tcl`) runs the pulse bench at tt, 3.3 V, 27 C on the extracted netlist and on a copy in which every vdd and vss piece is merged into one node, each run on one thread. The table below gives its figures for both layouts, from runs of the script on 2026-12-23 under `taskset` with each of its two runs on a core of its own. This layout's netlist is `signoff extract` of commit 6d4c526, and the other is the netlist of the CI run on commit 08ba276.
+The supply check (`tclsh layout/supply_merge.tcl`) runs the pulse bench at tt, 3.3 V, 27 C on the extracted netlist and on a copy in which every vdd and vss piece is merged into one node, each run on one thread. The table below gives its figures for three layouts. The layout with one ring per device is the netlist of the CI run on commit 08ba276, and the common-centroid layout is `signoff extract` of commit 6d4c526, both from runs of the script on 2026-12-23 under `taskset` with each of its two runs on a core of its own. This layout, with the widened margins, is `make supply` of 2026-12-24, its two runs side by side on an otherwise idle eight-core machine, where the common-centroid layout took 49.3 s and 16.7 s.
 
-| Figure | One ring per device, extracted | merged | This layout, extracted | merged |
-|---|---|---|---|---|
-| error_max | 6.854 mV | 5.982 mV | 8.577 mV | 8.537 mV |
-| error_0v5 | -4.038 mV | -3.282 mV | -5.639 mV | -5.603 mV |
-| error_1v5 | -5.202 mV | -4.348 mV | -6.891 mV | -6.853 mV |
-| error_2v5 | -6.854 mV | -5.982 mV | -8.577 mV | -8.537 mV |
-| largest move | 0.872 mV | | 0.040 mV | |
-| resistors | 2171 | 534 | 1905 | 538 |
-| run time on one core | 43.9 s | 12.8 s | 44.0 s | 15.1 s |
+| Figure | One ring per device, extracted | merged | Common centroid, extracted | merged | This layout, extracted | merged |
+|---|---|---|---|---|---|---|
+| error_max | 6.854 mV | 5.982 mV | 8.577 mV | 8.537 mV | 7.750 mV | 7.714 mV |
+| error_0v5 | -4.038 mV | -3.282 mV | -5.639 mV | -5.603 mV | -5.084 mV | -5.053 mV |
+| error_1v5 | -5.202 mV | -4.348 mV | -6.891 mV | -6.853 mV | -6.179 mV | -6.146 mV |
+| error_2v5 | -6.854 mV | -5.982 mV | -8.577 mV | -8.537 mV | -7.750 mV | -7.714 mV |
+| largest move | 0.872 mV | | 0.040 mV | | 0.036 mV | |
+| resistors | 2171 | 534 | 1905 | 538 | 2021 | 604 |
+| run time on one core | 43.9 s | 12.8 s | 44.0 s | 15.1 s | 51.3 s | 17.2 s |
 
-The extracted run takes as long as before although it has 266 fewer resistors, and merging the supply pieces still makes it about three times faster. The held value is now about 1.7 mV lower at every level than with one ring per device. The `gate` line beside `sense` coupled the gate's rise after the peak into `sense` and pushed the held value up by about that much, a term that the budget's Cgd term, which counts M1 alone, does not hold.
+The common-centroid layout's extracted run took as long as the first although it had 266 fewer resistors, and merging the supply pieces still makes a run about three times faster. Its held value was about 1.7 mV lower at every level than with one ring per device. The `gate` line beside `sense` coupled the gate's rise after the peak into `sense` and pushed the held value up by about that much, a term that the budget's Cgd term, which counts M1 alone, does not hold. This layout's wider bias and tail devices add 116 resistors and about 4 % to the extracted run against the common-centroid layout, on the same basis.
 
 ## 6 Labels
 

@@ -40,7 +40,7 @@ tends to 1. The factor (1 + A0 gm Rh) multiplies the root of A.2. B.2 prints it 
 
 Rh >= 1 / (omega_a Ch),
 
-as long as the least lies inside the tracking range (A0 gm,max Rh >= 1, the paper's own condition for Rh to act). The printed B.2 tends instead to omega_a Ch Rh / 4 at large gm, which gives the paper's Eq. 17, Rh > 4 / (omega_a Ch), four times the derived bound. The text after B.2 says that this "leads to Eq. (18)". It leads to Eq. 17. **The sizing code reports Eq. 17 in the derived form 1 / (omega_a Ch)** (`golden::size::rh`). For the spectroscopy channel that is 3.16 kOhm with the least pole at `gate` (25.1 MHz at ss, 85 C, `bin/golden size` of 2026-12-23), below the 4.40 kOhm of Eq. 18. The window that the paper's form left empty (12.7 kOhm) is therefore open.
+as long as the least lies inside the tracking range (A0 gm,max Rh >= 1, the paper's own condition for Rh to act). The printed B.2 tends instead to omega_a Ch Rh / 4 at large gm, which gives the paper's Eq. 17, Rh > 4 / (omega_a Ch), four times the derived bound. The text after B.2 says that this "leads to Eq. (18)". It leads to Eq. 17. **The sizing code holds Rh to Eq. 17 in the derived form 1 / (omega_a Ch)** (`golden::size::rh`), at each corner point with that point's pole and strip. For the spectroscopy channel that is 3.62 kOhm at the least pole at `gate` (22.0 MHz at ss, 85 C, `bin/golden size` of 2026-12-23), below the 4.40 kOhm of Eq. 18. The window that the paper's form left empty (14.5 kOhm) is therefore open.
 
 **Eq. 18 (step Eq. 18).** Ch charged through Rh is a first-order lag of time constant Ch Rh behind the drain node. By the final value theorem it follows a ramp V' t late by V' Ch Rh. Holding that lag under epsilon VDD gives Eq. 18, Rh < epsilon VDD / (Ch V'imax). At a CR-RC2 peak, shape amp x^2 e^-x / (4 e^-2) with x = t / tau_s, the curvature at the peak x = 2 is -amp / (2 tau_s^2). A parabola Vp - kappa t^2 / 2 through the lag is exactly x - tau x' + tau^2 x''. Its greatest value is Vp - kappa tau^2 / 2, so the stored peak is low by amp (Ch Rh)^2 / (4 tau_s^2). The budget gives the Rh term in both forms.
 
@@ -72,7 +72,7 @@ Section 2.3.2 of the paper calls the stability condition "(19)" and, in its exam
 
 **Eqs. 11 and 13 (step Eqs. 11 and 13).** The gate charge of a square-law channel, (2/3) W L Cox (a^3 - b^3) / (a^2 - b^2) with a and b the overdrives at the source and drain ends, gives Cgs = (2/3) Cox W L in saturation (b = 0) and a total gate capacitance of Cox W L in the linear region at Vds = 0 (b to a). Eq. 11: the two input devices' Cgs, overlap eta added, are in series through the common source, Cc = Cgs / 2, to first order in Cc / Ch. Eq. 13: the gate capacitance grows by (1/3) Cox W L when the input device leaves saturation for the linear region. Both give 26.2 mV for the spectroscopy pair at a 2.2 V edge and a 2.5 V hold (`bin/golden size` of 2026-12-23).
 
-**Refined coupling and the pair's trade (step Eqs. 10 and 11 refined).** The hold-side device of a single native pair pins the common source. When the input side turns off, the common source steps by Vgs(I) - Vgs(I/2), which in the square law is L sqrt(2 / (mu Cox)) (sqrt I - sqrt(I/2)) / sqrt(A). This reaches Ch through the hold-side Cgs. The offset Avt / sqrt(A) plus a coupling c sqrt(A) is least at A = Avt / c, the area that `golden::size::pair` calls the trade. The invariants measure the step at 41.9 mV against the square law's 77 mV (listed miss cc). The sizing keeps the square-law form until a moderate-inversion form is derived.
+**Refined coupling and the pair's trade (step Eqs. 10 and 11 refined).** The hold-side device of a single native pair pins the common source. When the input side turns off, the common source steps by Vgs(I) - Vgs(I/2), which in the square law is L sqrt(2 / (mu Cox)) (sqrt I - sqrt(I/2)) / sqrt(A). This reaches Ch through the hold-side Cgs. The offset Avt / sqrt(A) plus a coupling c sqrt(A) is least at A = Avt / c, the area that `golden::size::pair` calls the trade. The invariants measure the step at 36.3 mV against the square law's 70 mV on the widened design (listed miss cc). The sizing keeps the square-law form until a moderate-inversion form is derived.
 
 ## 5 Values at the spectroscopy channel
 
