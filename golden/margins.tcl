@@ -32,8 +32,6 @@ namespace eval golden::margins {
     variable seed    1201
     variable sample_point tt_27
 
-    # Bias reference of each channel, as in the benches
-    variable ibias 10e-6
 
     # Devices whose role asks for another region in some cases. Each
     # entry is device, kind of case (near, slope or holding), level (one
@@ -153,7 +151,7 @@ proc golden::margins::probe {instance device model quantity} {
 # Lines of one tracking and one holding channel, with a suffix that
 # tells copies apart
 proc golden::margins::channels {name suffix input level} {
-    variable ibias
+    set ibias $golden::gain::ibias
     return [list \
         "ibias_track$suffix vdd ibias_track$suffix $ibias" \
         "vin_track$suffix in_track$suffix 0 $level" \

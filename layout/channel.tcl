@@ -418,11 +418,11 @@ proc ring {row inner side} {
         }
     }
 
-    # Body pins, first metal over a run at each near corner
-    set y [expr {$side eq "up" ? $y2 + $w / 2 : $y1 - $w / 2}]
-    # The tap contacts of each run stop 0.12 um short of the ring's outer
-    # edge, as the tap must enclose them along the run where no other
+    # Body pins, first metal over a run at each near corner. The tap
+    # contacts of a run stop 0.12 um short of the ring's outer edge, as
+    # the tap must enclose them by that much along the run where no other
     # ring abuts this one.
+    set y [expr {$side eq "up" ? $y2 + $w / 2 : $y1 - $w / 2}]
     set edge 24
     foreach a [list [expr {$ox1 + $inset}] [expr {$ox2 - $inset - $tap_run}]] {
         set c [expr {$a + $tap_run}]

@@ -72,7 +72,7 @@ The OTA must sink 1.3 lambda Ch V'imax = 1.3 x 5.75 x 7.5 uA = 56.1 uA at the wo
 
 The pair is two nfet_05v0_nvt devices at L = 1 um. The sigma floor of the pair, Avt / sqrt(Wi Li) <= 3.5 mV, asks for 5.98 um2 (DR-3). Above the floor the area trades the offset of Eq. 10 against the coupling of a falling input. Eq. 11 in the paper's form charges the whole input step to the hold node through Cgs / 2, 28 mV at 23.2 um2 and a 2.2 V edge. In this OTA the hold-side device keeps the common source near `sense` once the input has fallen (DR-10), so the hold node sees only the common source's own step, Vgs(I) - Vgs(I/2) = L sqrt(2 / (mu Cox Wi Li)) (sqrt(I) - sqrt(I/2)) with I the 70 uA tail, through the hold-side Cgs, Cox Wi Li (2/3 + eta). The offset falls as 1/sqrt(Wi Li) and this refined coupling grows as sqrt(Wi Li), so their sum is least where the two are equal, at 23.24 um2. The trade binds, and MI1 and MI2 are 23.24 um by 1 um, with an offset sigma of 1.77 mV and a coupling of -1.77 mV (a step of 70 mV). The same step is the whole change of the hold-side device's gate charge while it stays saturated, so the Ci term of Eq. 13 is carried by this term (Section 9).
 
-Every current is a mirror of the 10 uA `ibias` reference, which MNB carries. The tail MT carries 70 uA and the two PMOS sources 95 uA each, so each folded branch carries about 58 uA at rest and 21 uA while the channel holds, when the hold-side device takes the whole tail (Section 8). The sources' reference branch (MNB2 and MPB) runs at 10 uA, and the two cascode bias branches at 5 uA each: MNB3 into the diode MPB3 (1 um by 3 um) for `pcas`, and MPB4 (4 um by 2 um) into the diode MNB4 (1 um by 5 um) for `ncas`. The bias devices are wide at L = 2 um, so that their mismatch moves the branch currents little, and the tail's units are wide, so that the tail keeps its margin with the pair's common source near 0.25 V at a 0.5 V peak.
+Every current is a mirror of the 10 uA `ibias` reference, which MNB carries. The tail MT carries 70 uA and the two PMOS sources 95 uA each, so each folded branch carries about 58 uA at rest and 21 uA while the channel holds, when the hold-side device takes the whole tail (Section 8). The sources' reference branch (MNB2 and MPB) runs at 10 uA, and the two cascode bias branches at about 5 uA each: MNB3 into the diode MPB3 (1 um by 3 um) for `pcas`, and MPB4 (4 um by 2 um) into the diode MNB4 (1 um by 5 um) for `ncas`. The bias devices are wide at L = 2 um, so that their mismatch moves the branch currents little, and the tail's units are wide, so that the tail keeps its margin with the pair's common source near 0.25 V at a 0.5 V peak.
 
 ## 6 Rh and Ch
 
@@ -116,7 +116,7 @@ No dead point was found (`docs/sizing/operating.tcl scan` on the sized netlist o
 
 `bin/golden size` solves the operating point of its draft and of its sized netlist at the nine corner points in ten cases (README, Section 4.3): near the peak, with 1 % of Ch V'imax drawn from `hold` and the input at the baseline, 0.5 V, 1.5 V and 2.5 V; tracking the full slope, with Ch V'imax drawn from `hold` at 0.5 V, 1.5 V and 2.5 V; and holding, with `hold` held at 0.5 V, 1.5 V and 2.5 V and the input at the 0.3 V baseline. Near the peak and while holding, every transistor must keep 100 mV of Vds - Vdsat, and at the full slope every transistor must stay saturated, so that the OTA keeps its gain there. Each folded branch (MC1, MC2) must keep 20 % of its current near the peak at 1.5 V, at the nine points and in 40 mismatch samples at tt, 27 C. A miss stops the sizing and names the device, the case, the point and the figure.
 
-The first cut of these checks on the design before this note found 293 misses. The tail MT sat at -32 mV at a 0.5 V peak (ss, 85 C), the sources MP1 and MP2 kept 30 mV to 92 mV near the peak, MN3 fell to -78 mV while holding 2.5 V (ff, 85 C), MN4 left saturation at the full slope by up to 111 mV, and MFB had -2 mV at a 0.5 V hold. The folded branches fell to 3.5 % of their rest current while holding, in one mismatch sample, because the 80 uA tail took nearly all of the sources' 86 uA. The design was changed as follows.
+The first cut of these checks on the design before this note found 293 misses. The tail MT sat at -32 mV at a 0.5 V peak (ss, 85 C), the sources MP1 and MP2 kept 30 mV to 92 mV near the peak, MN3 fell to -78 mV while holding 2.5 V (ff, 85 C), MN4 left saturation at the full slope by up to 111 mV, and MFB had -2 mV near a 0.5 V peak. The folded branches fell to 3.5 % of their rest current while holding, in one mismatch sample, because the 80 uA tail took nearly all of the sources' 86 uA. The design was changed as follows.
 
 | Change | Reason |
 |---|---|
@@ -125,7 +125,7 @@ The first cut of these checks on the design before this note found 293 misses. T
 | sources MP1 and MP2 at ten units, 95 uA, MPB 8.4 um wide | about 21 uA (20 uA to 23 uA) left in each folded branch while holding, 35 % or more of its rest current at the nine points |
 | loads ML1 and ML2 at four units of 8 um by 2 um, MN3 and MN4 at two units of 8 um by 1 um, MC1 and MC2 at four units of 8 um by 1 um | lower Vdsat in the loads and cascodes, so that `ncas` can serve both, and a smaller swing of the folding nodes between the full slope and holding |
 | MPB3 1 um by 3 um at 5 uA, MNB4 1 um by 5 um at 5 uA | `pcas` low enough for 125 mV or more across MP1 and MP2, and `ncas` between the loads' and the cascodes' needs |
-| MFB 10 um by 2 um at 2.5 uA, MNB3 at 5 uA, MPB4 4 um wide at 5 uA | the follower's sink keeps 100 mV at a 0.5 V hold, and the bias and follower branches give back the 10 uA that the sources take |
+| MFB 10 um by 2 um at 2.5 uA, MNB3 at 5 uA, MPB4 4 um wide at about 5 uA | the follower's sink keeps 100 mV at a 0.5 V hold, and the bias and follower branches give back the 10 uA that the sources take |
 
 The tables below give each transistor's least margin at each point on the sized netlist of this note, in mV, over the cases in which its limit holds. They are the report `build/spectroscopy/margins.md` of `make` on 2026-12-23.
 
@@ -198,7 +198,7 @@ The least folded-branch current is 27.1 % of its rest current (MC1, holding 2.5 
 | MT | holding 0.5 V | the hold-side device carries the whole tail and its source sits about 0.15 V above vss; the tail keeps 79 mV of margin and its current within 7 % (ss, -40 C), and 96 mV or more at every other point, and the OTA's output stays at its rail |
 | MFB | near the peak at the baseline | `out` sits within about 0.1 V of vss, where nothing is read |
 
-M1 carries nanoamperes near the peak, and it is saturated at the full slope with 234 mV or more. MR is off in every case; its figure is the voltage across it. Before these changes the supply current was 223.1 uA at its worst point on the schematic (ff, 85 C), and after them it is 220.9 uA. At -40 C it rises by up to 1.9 uA, as the sources carry more of their current at low temperature.
+M1 carries nanoamperes near the peak, and it is saturated at the full slope with 234 mV or more. MR is off in every case; its figure is the voltage across it. Before these changes the supply current was 223.1 uA at its worst point on the schematic (ff, 85 C), and after them it is 220.9 uA. At -40 C it rises by up to 2.0 uA (ss, -40 C, 214.3 uA against 212.4 uA).
 
 ### 8.3 Crossing run
 
