@@ -30,7 +30,7 @@ None stands open. The first cut's OTA gave A0,max of about 2.3e4 with the long b
 
 ## 4 Survivors of the random draws
 
-Each survivor of the draws that the locked pending list names is given below with the check that now refuses it, and the test that shows it. The drawn-size survivors are run through the margin check on the sized netlist at the nine corner points, as `bin/golden size` runs it on its own netlists. A row that no check refuses stays in `signoff/pending` with its reason.
+Each survivor of the draws that the locked pending list names is given below with the check that now refuses it, and the test that shows it. The drawn-size survivors are run through the margin check on the sized netlist at the nine corner points, as `bin/golden size` runs it on its own netlists. The figures below come from those checks on the sized netlist of `make` on 2026-12-23, the same runs that `tests/drawn.test` makes. A row that no check refuses stays in `signoff/pending` with its reason.
 
 | Row | Change | Refused by | Test | State |
 |---|---|---|---|---|

@@ -116,7 +116,7 @@ No dead point was found (`docs/sizing/operating.tcl scan` on the sized netlist o
 
 `bin/golden size` solves the operating point of its draft and of its sized netlist at the nine corner points in ten cases (README, Section 4.3): near the peak, with 1 % of Ch V'imax drawn from `hold` and the input at the baseline, 0.5 V, 1.5 V and 2.5 V; tracking the full slope, with Ch V'imax drawn from `hold` at 0.5 V, 1.5 V and 2.5 V; and holding, with `hold` held at 0.5 V, 1.5 V and 2.5 V and the input at the 0.3 V baseline. Near the peak and while holding, every transistor must keep 100 mV of Vds - Vdsat, and at the full slope every transistor must stay saturated, so that the OTA keeps its gain there. Each folded branch (MC1, MC2) must keep 20 % of its current near the peak at 1.5 V, at the nine points and in 40 mismatch samples at tt, 27 C. A miss stops the sizing and names the device, the case, the point and the figure.
 
-The first cut of these checks on the design before this note found 293 misses. The tail MT sat at -32 mV at a 0.5 V peak (ss, 85 C), the sources MP1 and MP2 kept 30 mV to 92 mV near the peak, MN3 fell to -78 mV while holding 2.5 V (ff, 85 C), MN4 left saturation at the full slope by up to 111 mV, and MFB had -2 mV near a 0.5 V peak. The folded branches fell to 3.5 % of their rest current while holding, in one mismatch sample, because the 80 uA tail took nearly all of the sources' 86 uA. The design was changed as follows.
+The first cut of these checks, run on 2026-12-23 on the schematic netlist of commit 493c2cd, the design before this note, found 293 misses. The tail MT sat at -32 mV at a 0.5 V peak (ss, 85 C), the sources MP1 and MP2 kept 30 mV to 92 mV near the peak, MN3 fell to -78 mV while holding 2.5 V (ff, 85 C), MN4 left saturation at the full slope by up to 111 mV, and MFB had -2 mV near a 0.5 V peak. The folded branches fell to 3.5 % of their rest current while holding, in one mismatch sample, because the 80 uA tail took nearly all of the sources' 86 uA. The design was changed as follows.
 
 | Change | Reason |
 |---|---|
