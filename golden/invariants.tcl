@@ -52,6 +52,23 @@ namespace eval golden::invariants {
     # Drain voltage of the input pair in the offset bench, V below vdd
     variable pair_drain 0.4
 
+    # Hold-side input device, which the turn-off bench takes out
+    variable hold_side XMI1
+
+    # Solver settings: the benches as compared, and ten times tighter
+    # tolerances at half the time step, whose difference is each bench
+    # figure's resolution. A bench figure must stand this many times
+    # above its resolution.
+    variable settings {
+        default {options ""                     fine 0.1n   slow 5n}
+        tight   {options ".options reltol=1e-4" fine 0.05n  slow 2.5n}
+    }
+    variable resolved 5
+
+    # The benches print six significant digits, so a resolution is never
+    # taken below the last digit of a millivolt or microampere figure
+    variable last_digit {V 1e-8 A 1e-11}
+
     # Terms in the order of the budget, each with its bench, figure unit
     # and the budget rows that make up its estimate
     variable terms {
@@ -95,15 +112,18 @@ proc golden::invariants::read_budget {path} {
         incr number
         if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
         if {!$header} {
-            if {![string match "term,equation,bench,value_V,*" $line]} {
-                refuse "$path:$number: the header is not term,equation,bench,value_V,note"
+            if {$line ne "term,equation,bench,value_V,paper_V,note"} {
+                refuse "$path:$number: the header is not term,equation,bench,value_V,paper_V,note"
             }
             set header 1
             continue
         }
-        # term,equation,"bench",value,"note"
-        if {![regexp {^([A-Za-z0-9_]+),([^,]*),"([^"]*)",([^,]*),"[^"]*"$} $line -> term equation bench value]} {
+        # term,equation,"bench",value,paper,"note"
+        if {![regexp {^([A-Za-z0-9_]+),([^,]*),"([^"]*)",([^,]*),([^,]*),"[^"]*"$} $line -> term equation bench value paper]} {
             refuse "$path:$number: unparsed line '$line'"
+        }
+        if {![golden::checks::number $paper ignored]} {
+            refuse "$path:$number: the paper's form '$paper' of $term is not a number"
         }
         if {![golden::checks::number $value parsed]} {
             refuse "$path:$number: value '$value' of $term is not a number"
@@ -285,14 +305,14 @@ proc golden::invariants::write_netlist {text path} {
 # CR-RC2 control steps for one slow pulse to a level, with the falling
 # edge after the peak. meas keeps the seven digits that it prints, so
 # every figure is measured on a difference that is already small.
-proc golden::invariants::slow_steps {suffix amplitude tau start edge tail} {
+proc golden::invariants::slow_steps {suffix amplitude tau start edge tail step} {
     set peak [expr {$start + 2 * $tau}]
     set before [expr {$edge - 10e-9}]
     set after [expr {$edge + 400e-9}]
     set steps [list \
         "alterparam amp = $amplitude" \
         "reset" \
-        "tran 5n [expr {$edge + 500e-9}] 0 5n" \
+        "tran $step [expr {$edge + 500e-9}] 0 $step" \
         "let difference = v(xdut.hold) - v(in)" \
         "meas tran error_$suffix find difference at=$peak" \
         "meas tran gate_$suffix find v(xdut.gate) at=$peak" \
@@ -318,8 +338,11 @@ proc golden::invariants::slow_steps {suffix amplitude tau start edge tail} {
     return [join $steps \n]
 }
 
-# Runs of every bench. budget: the budget's rows.
-proc golden::invariants::runs {profile budget netlist_path folder} {
+# Runs of every bench. budget: the budget's rows. setting: a key of
+# settings; the runs of a setting other than the default carry its name.
+proc golden::invariants::runs {profile budget netlist_path folder {setting default}} {
+    variable settings
+    variable hold_side
     variable point
     variable slowness
     variable edge_delay
@@ -353,19 +376,23 @@ proc golden::invariants::runs {profile budget netlist_path folder} {
     set temp [dict get $point temp]
     set ibias $golden::gain::ibias
     set middle [expr {($input_min + $input_max) / 2.0}]
+    if {![dict exists $settings $setting]} {
+        refuse "no solver setting $setting"
+    }
+    set solver [dict get $settings $setting]
+    set tag [expr {$setting eq "default" ? "" : "_$setting"}]
+    set folder [file join $folder {*}[expr {$tag eq "" ? "" : $setting}]]
     set base [dict create header $header temp $temp netlist $netlist cell $name vdd $vdd \
-        ibias $ibias baseline $baseline]
+        ibias $ibias baseline $baseline options [dict get $solver options] step [dict get $solver fine]]
     set runs {}
 
-    # Turn-off charge: the gate at the Eq. 1 gate, stepped to vdd in 1 ps
-    # when the hold node crosses input_min and input_max; Rh shorted. The
-    # step is read 1 ns after the edge. The charge that M1 moves lands
-    # within picoseconds, while the pair's common source, which lags the
-    # ramp, relaxes over tens of nanoseconds and reaches the hold node
-    # through the hold-side Cgs.
+    # Turn-off charge: the gate at the Eq. 1 gate, stepped to vdd when
+    # the hold node crosses input_min and input_max; Rh shorted and the
+    # hold-side input device out. The step is read 1 ns after the edge.
     set ramp [expr {$input_max / $slope_max}]
-    lappend runs [dict create name turnoff folder [file join $folder turnoff] \
-        deck [fill turnoff.spice [dict merge $base [dict create \
+    set bare [write_netlist [standin $text [list $hold_side]] [file join $folder netlists turnoff.spice]]
+    lappend runs [dict create name turnoff$tag folder [file join $folder turnoff] \
+        deck [fill turnoff.spice [dict merge $base [dict create netlist $bare \
             gate [dict get $budget m1_drive_tt_27] low $input_min high $input_max \
             search [format %.4g [expr {201e-9 + 3 * $ramp}]] \
             settle 1e-9]]] \
@@ -373,7 +400,7 @@ proc golden::invariants::runs {profile budget netlist_path folder} {
 
     # Triangular peak at V'imax with a 1 ps fall; Rh shorted
     set rise [expr {($input_max - $baseline) / $slope_max}]
-    lappend runs [dict create name speed folder [file join $folder speed] \
+    lappend runs [dict create name speed$tag folder [file join $folder speed] \
         deck [fill speed.spice [dict merge $base [dict create \
             peak $input_max start 1e-06 top [format %.9g [expr {1e-6 + $rise}]] \
             fall [format %.9g [expr {1e-6 + $rise + 1e-12}]] \
@@ -391,8 +418,8 @@ proc golden::invariants::runs {profile budget netlist_path folder} {
     set steps {}
     set ideal_steps {}
     dict for {suffix level} $levels {
-        lappend steps [slow_steps $suffix [expr {$level - $baseline}] $tau $start $edge 1]
-        lappend ideal_steps [slow_steps $suffix [expr {$level - $baseline}] $tau $start $edge 0]
+        lappend steps [slow_steps $suffix [expr {$level - $baseline}] $tau $start $edge 1 [dict get $solver slow]]
+        lappend ideal_steps [slow_steps $suffix [expr {$level - $baseline}] $tau $start $edge 0 [dict get $solver slow]]
     }
     set slow_tokens [dict merge $base [dict create tau $tau start $start edge $edge slowness $slowness \
         steps [join $steps \n]]]
@@ -400,11 +427,11 @@ proc golden::invariants::runs {profile budget netlist_path folder} {
     foreach suffix [dict keys $levels] {
         lappend expect error_$suffix gate_$suffix input_$suffix edge_$suffix
     }
-    lappend runs [dict create name slow folder [file join $folder slow] \
+    lappend runs [dict create name slow$tag folder [file join $folder slow] \
         deck [fill slow.spice $slow_tokens] expect [concat $expect tail_max]]
 
     set ideal [write_netlist [standin $text $ota] [file join $folder netlists ideal_gain.spice]]
-    lappend runs [dict create name gain folder [file join $folder gain] \
+    lappend runs [dict create name gain$tag folder [file join $folder gain] \
         deck [fill gain.spice [dict merge $slow_tokens [dict create netlist $ideal \
             steps [join $ideal_steps \n] gain [dict get $budget a0max]]]] expect $expect]
 
@@ -425,7 +452,7 @@ proc golden::invariants::runs {profile budget netlist_path folder} {
     if {$mismatch eq $header} {
         refuse "the model header sets no MC_MM_SWITCH"
     }
-    lappend runs [dict create name offset folder [file join $folder offset] seed $seed \
+    lappend runs [dict create name offset$tag folder [file join $folder offset] seed $seed \
         deck [fill offset.spice [dict merge $base [dict create header $mismatch netlist $pair \
             level $middle drain [expr {$vdd - $pair_drain}] samples $samples \
             copies [join $copies \n] measures [join $measures \n]]]] \
@@ -436,7 +463,7 @@ proc golden::invariants::runs {profile budget netlist_path folder} {
         set entry [dict get $golden::constants::points $name_point]
         set supply [dict get $entry vdd]
         if {$supply eq "profile"} {set supply $vdd}
-        lappend runs [dict create name drive_$name_point folder [file join $folder drive_$name_point] \
+        lappend runs [dict create name drive_$name_point$tag folder [file join $folder drive_$name_point] \
             deck [fill drive.spice [dict merge $base [dict create \
                 header [golden::gain::header $library [dict get $entry corner]] \
                 temp [dict get $entry temp] vdd $supply \
@@ -477,7 +504,7 @@ proc golden::invariants::sigma {values} {
 
 # Bench figures of every term from the benches' printed figures. Each
 # figure is named as the bench prints it.
-proc golden::invariants::figures {results profile} {
+proc golden::invariants::figures {results profile {tag ""}} {
     variable samples
     variable drive_points
     set input_max [golden::constants::profile_value $profile input_max]
@@ -487,10 +514,10 @@ proc golden::invariants::figures {results profile} {
     # Turn-off steps at two levels: a line through them, whose slope at
     # input_max is the drain-capacitance term and whose value at zero is
     # the turn-off charge of Cgd and the channel
-    set low [one $results turnoff level_low]
-    set high [one $results turnoff level_high]
-    set step_low [one $results turnoff step_low]
-    set step_high [one $results turnoff step_high]
+    set low [one $results turnoff$tag level_low]
+    set high [one $results turnoff$tag level_high]
+    set step_low [one $results turnoff$tag step_low]
+    set step_high [one $results turnoff$tag step_high]
     if {$high - $low < 0.5} {
         refuse "the turn-off levels $low V and $high V are too close for a slope"
     }
@@ -501,9 +528,9 @@ proc golden::invariants::figures {results profile} {
 
     # Static errors at the slow peaks
     foreach suffix {min mid max} {
-        set real($suffix) [one $results slow error_$suffix]
-        set ideal($suffix) [one $results gain error_$suffix]
-        set edge($suffix) [one $results slow edge_$suffix]
+        set real($suffix) [one $results slow$tag error_$suffix]
+        set ideal($suffix) [one $results gain$tag error_$suffix]
+        set edge($suffix) [one $results slow$tag edge_$suffix]
     }
     dict set figures a0 $ideal(mid)
     dict set figures vocm [expr {$real(mid) - $ideal(mid)}]
@@ -514,19 +541,19 @@ proc golden::invariants::figures {results profile} {
     # grows with the held level between the middle level and input_max,
     # taken to input_max as Eq. 13 scales
     dict set figures cc $edge(max)
-    set mid_level [one $results slow input_mid]
-    set max_level [one $results slow input_max]
+    set mid_level [one $results slow$tag input_mid]
+    set max_level [one $results slow$tag input_max]
     dict set figures ci [expr {($edge(max) - $edge(mid)) / ($max_level - $mid_level) * $max_level}]
 
     # Finite speed: the triangular peak's error less the static error,
     # the turn-off charge and the edge coupling at input_max
-    dict set figures speed [expr {[one $results speed error] - $real(max) - $step_high - $edge(max)}]
+    dict set figures speed [expr {[one $results speed$tag error] - $real(max) - $step_high - $edge(max)}]
 
     # Offset spread of the pair
-    if {![dict exists $results offset offset]} {
-        refuse "bench offset printed no offset"
+    if {![dict exists $results offset$tag offset]} {
+        refuse "bench offset$tag printed no offset"
     }
-    set offsets [dict get $results offset offset]
+    set offsets [dict get $results offset$tag offset]
     if {[llength $offsets] != $samples} {
         refuse "bench offset printed [llength $offsets] samples, $samples expected"
     }
@@ -534,13 +561,13 @@ proc golden::invariants::figures {results profile} {
 
     # M1 current at each point's Eq. 1 gate
     foreach name $drive_points {
-        dict set figures m1_drive_$name [one $results drive_$name current]
+        dict set figures m1_drive_$name [one $results drive_$name$tag current]
     }
     return [dict create figures $figures current $current \
         info [dict create level_low $low level_high $high step_low $step_low step_high $step_high \
-            lag [one $results speed lag] triangle [one $results speed error] \
-            gate_mid [one $results gain gate_mid] gate_min [one $results slow gate_min] \
-            gate_max [one $results slow gate_max] tail_max [one $results slow tail_max]]]
+            lag [one $results speed$tag lag] triangle [one $results speed$tag error] \
+            gate_mid [one $results gain$tag gate_mid] gate_min [one $results slow$tag gate_min] \
+            gate_max [one $results slow$tag gate_max] tail_max [one $results slow$tag tail_max]]]
 }
 
 # Comparisons of every term: term -> compare dict with unit
@@ -592,22 +619,117 @@ proc golden::invariants::write_report {comparisons info path} {
     close $channel
 }
 
-proc golden::invariants::run {profile budget_path netlist_path misses_path folder args} {
+# invariants/resolution.csv: term -> resolution, in the figure's unit
+proc golden::invariants::read_resolution {path} {
+    set text [text_of $path "the resolution file"]
+    set found {}
+    set number 0
+    set header 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
+        if {!$header} {
+            if {$line ne "term,bench,tight,resolution,unit"} {
+                refuse "$path:$number: the header is not term,bench,tight,resolution,unit"
+            }
+            set header 1
+            continue
+        }
+        set fields [split $line ,]
+        if {[llength $fields] != 5} {
+            refuse "$path:$number: unparsed line '$line'"
+        }
+        lassign $fields term bench tight resolution unit
+        foreach value [list $bench $tight $resolution] {
+            if {![golden::checks::number $value parsed]} {
+                refuse "$path:$number: '$value' of $term is not a number"
+            }
+        }
+        if {$resolution < 0} {
+            refuse "$path:$number: the resolution $resolution of $term is negative"
+        }
+        if {[dict exists $found $term]} {
+            refuse "$path:$number: $term is given twice"
+        }
+        dict set found $term $resolution
+    }
+    if {!$header} {
+        refuse "$path holds no resolution"
+    }
+    return $found
+}
+
+# A line and a failure for every bench figure under the resolved
+# multiple of its resolution
+proc golden::invariants::resolve {comparisons resolution} {
+    variable resolved
+    set lines {}
+    set failed 0
+    dict for {term found} $comparisons {
+        if {![dict exists $resolution $term]} {
+            refuse "the resolution file gives no $term"
+        }
+        set limit [expr {$resolved * [dict get $resolution $term]}]
+        set bench [dict get $found bench]
+        if {abs($bench) < $limit} {
+            lappend lines "invariant failed: $term bench [show $bench [dict get $found unit]] is under $resolved times its resolution [show [dict get $resolution $term] [dict get $found unit]]"
+            incr failed
+        }
+    }
+    return [list $lines $failed]
+}
+
+proc golden::invariants::write_resolution {default tight path source} {
+    variable last_digit
+    set channel [open $path w]
+    puts $channel "# Generated by $source. Do not edit."
+    puts $channel "# Each bench figure at the default tolerances and at reltol 1e-4 with"
+    puts $channel "# half the time step; the difference, or the last printed digit where"
+    puts $channel "# that is larger, is the figure's resolution."
+    puts $channel "term,bench,tight,resolution,unit"
+    dict for {term found} $default {
+        set other [dict get $tight $term bench]
+        set bench [dict get $found bench]
+        puts $channel [join [list $term [format %.6g $bench] [format %.6g $other] \
+            [format %.3g [expr {max(abs($bench - $other), [dict get $last_digit [dict get $found unit]])}]] \
+            [dict get $found unit]] ,]
+    }
+    close $channel
+}
+
+# Options: -jobs N; -resolution SOURCE, which also runs every bench at the
+# tight setting and writes the resolution file instead of reading it
+proc golden::invariants::run {profile budget_path netlist_path misses_path resolution_path folder args} {
     set jobs [golden::runner::cores]
+    set measure ""
     foreach {option value} $args {
         switch -- $option {
             -jobs {set jobs $value}
+            -resolution {set measure $value}
             default {refuse "unknown option $option"}
         }
     }
     set budget [read_budget $budget_path]
     set misses [read_misses $misses_path]
+    if {$measure eq ""} {
+        set resolution [read_resolution $resolution_path]
+    }
     file mkdir $folder
     set runs [runs $profile $budget $netlist_path $folder]
+    if {$measure ne ""} {
+        lappend runs {*}[runs $profile $budget $netlist_path $folder tight]
+    }
     set results [golden::runner::run_all $runs -jobs $jobs -label "invariants"]
     set measured [figures $results $profile]
     set found [comparisons $budget [dict get $measured figures] [dict get $measured current]]
     lassign [judge $found $misses] lines failed
     write_report $found [dict get $measured info] [file join $folder invariants.csv]
-    return [list $lines $failed]
+    if {$measure ne ""} {
+        set tight [figures $results $profile _tight]
+        set other [comparisons $budget [dict get $tight figures] [dict get $tight current]]
+        write_resolution $found $other $resolution_path $measure
+        set resolution [read_resolution $resolution_path]
+    }
+    lassign [resolve $found $resolution] more count
+    return [list [concat $lines $more] [expr {$failed + $count}]]
 }

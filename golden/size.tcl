@@ -4,7 +4,7 @@
 
 package require Tcl 8.6
 
-foreach source {runner checks netlist constants gain views margins drawn} {
+foreach source {runner checks netlist constants gain views margins drawn terms} {
     if {[info commands ::golden::${source}::*] eq ""} {
         source [file join [file dirname [file normalize [info script]]] $source.tcl]
     }
@@ -470,8 +470,9 @@ proc golden::size::strip {short long} {
 # condition of its isolating bench at the budget point, then the Rh
 # term in both forms and the M1 drive. gain holds A0,max, Cg, the held
 # gate and the servo's input offsets at input_min, the middle level and
-# input_max.
-proc golden::size::budget {profile constants m1 pair lambda gain rh} {
+# input_max. refined holds the forms of golden::terms, measured on the
+# sized netlist; each term keeps the paper's form beside its own.
+proc golden::size::budget {profile constants m1 pair lambda gain rh refined} {
     set vdd [golden::constants::profile_value $profile vdd]
     set ch  [golden::constants::profile_value $profile hold_cap]
     set slope [golden::constants::profile_value $profile slope_max]
@@ -501,49 +502,71 @@ proc golden::size::budget {profile constants m1 pair lambda gain rh} {
     foreach value [list $off_low $off_mid $off_high] {
         number $value "servo input offset"
     }
+    foreach key {overlap channel cd a0 vocm cmrr_low cmrr_high cc ci} {
+        if {![dict exists $refined $key]} {
+            refuse "the refined terms give no $key"
+        }
+        number [dict get $refined $key] "refined $key"
+    }
+    set inputs [dict get $refined inputs]
     set ratio [dict get $lambda lambda]
     set area [dict get $pair drawn_area]
 
     set terms {}
+    set paper [expr {($vdd - $vgate) * [dict get $m1 load] / $ch}]
     dict set terms cgd [dict create equation 3 bench "triangular peak at V'imax" \
-        value [expr {($vdd - $vgate) * [dict get $m1 load] / $ch}] \
-        note [format "gate step %.3f V from the Eq. 1 gate to vdd" [expr {$vdd - $vgate}]]]
+        value [dict get $refined overlap] paper $paper \
+        note [format "refined: M1's drain overlap over the %.3f V gate step from the Eq. 1 gate to vdd, from the model at input_min and input_max" \
+            [expr {$vdd - $vgate}]]]
+    set paper [expr {$oxide * $vov / (3 * $ch)}]
     dict set terms qch [dict create equation 5 bench "triangular peak at V'imax" \
-        value [expr {$oxide * $vov / (3 * $ch)}] \
-        note [format "a third of Cox W L (VDD - Vg - VT), overdrive %.3f V" $vov]]
+        value [dict get $refined channel] paper $paper \
+        note [format "refined: the drain's share of the saturated channel charge, %.3g C at input_min, from the model's charge partition" \
+            [dict get $inputs turnoff_channel_min]]]
+    set paper [expr {-$peak * $oxide * (1.0 / 3 + $xi) / $ch}]
     dict set terms cd [dict create equation 6 bench "triangular peak at V'imax, Vhp at input_max" \
-        value [expr {-$peak * $oxide * (1.0 / 3 + $xi) / $ch}] \
-        note [format "xi %.3f at a %.2f V drain" $xi $peak]]
+        value [dict get $refined cd] paper $paper \
+        note [format "refined: M1's turn-off step rises from %.4f mV at input_min to %.4f mV at input_max, the drain junction's charge unchanged at fixed drain" \
+            [expr {[dict get $inputs step_min] * 1e3}] [expr {[dict get $inputs step_max] * 1e3}]]]
+    set paper [expr {-$vt / $a0}]
     dict set terms a0 [dict create equation 9 bench "slow peak" \
-        value [expr {-$vt / $a0}] \
-        note [format "gate at the peak VDD - VT, %.3f V below the pull-up's rest at vdd, A0,max %.1f" $vt $a0]]
+        value [dict get $refined a0] paper $paper \
+        note [format "refined: gate %.3f V at a slow peak's %.3g A, from an operating point of the channel, over A0,max %.1f" \
+            [dict get $inputs ideal_gate_mid] [dict get $inputs current_mid] $a0]]
+    set paper [expr {($vdd - $held) / $a0 - $off_mid}]
     dict set terms vocm [dict create equation 9 bench "slow peak" \
-        value [expr {($vdd - $held) / $a0 - $off_mid}] \
-        note [format "output reference %.4f V, from the servo's offset %.3g V at gate %.3f V" \
-            [expr {$held + $a0 * $off_mid}] $off_mid $held]]
+        value [dict get $refined vocm] paper $paper \
+        note [format "refined: the channel's error at the slow peak's own gate against the ideal-gain loop's, middle level; the servo's offset at gate %.3f V gives %.3g V" \
+            $held $paper]]
     dict set terms offset [dict create equation 10 bench "Monte Carlo of the OTA, 40 samples" \
-        value [dict get $pair sigma] \
+        value [dict get $pair sigma] paper [dict get $pair sigma] \
         note [format "sigma of either sign, Avt / sqrt(Wi Li) over %.2f um2" [expr {$area * 1e12}]]]
-    set cmrr_low [expr {-($off_low - $off_mid)}]
-    set cmrr_high [expr {-($off_high - $off_mid)}]
+    set paper_low [expr {-($off_low - $off_mid)}]
+    set paper_high [expr {-($off_high - $off_mid)}]
+    set cmrr_low [dict get $refined cmrr_low]
+    set cmrr_high [dict get $refined cmrr_high]
     dict set terms cmrr [dict create equation 9 bench "slow peaks at input_min and input_max" \
         value [expr {abs($cmrr_high) >= abs($cmrr_low) ? $cmrr_high : $cmrr_low}] \
-        low $cmrr_low high $cmrr_high \
-        note [format "%.3g V at input_min, %.3g V at input_max, from the servo's offsets" $cmrr_low $cmrr_high]]
+        paper [expr {abs($paper_high) >= abs($paper_low) ? $paper_high : $paper_low}] \
+        low $cmrr_low high $cmrr_high paper_low $paper_low paper_high $paper_high \
+        note [format "refined: %.3g V at input_min, %.3g V at input_max, the offsets at each slow peak's own gate; at a fixed %.3f V gate %.3g V and %.3g V" \
+            $cmrr_low $cmrr_high $held $paper_low $paper_high]]
     set eq11 [expr {($peak - $base) * [dict get $pair cox] * $area * (2.0 / 3 + [dict get $pair eta]) / 2 / $ch}]
     dict set terms cc [dict create equation 11 bench "falling input edge after a held peak" \
-        value [dict get $pair coupling] paper $eq11 \
-        note [format "refined: common-source step %.3f V through the hold-side Cgs; the paper's Eq. 11 with a %.1f V edge gives %.3g V" \
-            [dict get $pair step] [expr {$peak - $base}] $eq11]]
+        value [dict get $refined cc] paper $eq11 \
+        note [format "refined: source step %.1f mV and drain step %.1f mV of the hold-side device take %.3g C from the hold node, M1 turning off gives back %.3g C; the square law's step is %.1f mV" \
+            [expr {[dict get $inputs vgs_step_max] * 1e3}] [expr {[dict get $inputs drain_step_max] * 1e3}] \
+            [dict get $inputs gate_charge_max] [dict get $inputs switch_charge_max] [expr {[dict get $pair step] * 1e3}]]]
     set eq13 [expr {$peak * [dict get $pair cox] * $area / (3 * $ch)}]
     dict set terms ci [dict create equation 13 bench "slow peak at input_max" \
-        value 0.0 paper $eq13 \
-        note [format "refined: the hold-side device stays saturated, so its gate charge moves only with the common-source step of the Cc term; the paper's Eq. 13 gives %.3g V" \
-            $eq13]]
+        value [dict get $refined ci] paper $eq13 \
+        note [format "refined: the edge term's change from the middle level (%.4f mV) to input_max (%.4f mV), taken to input_max; the hold-side device stays saturated" \
+            [expr {[dict get $inputs edge_mid] * 1e3}] [expr {[dict get $inputs edge_max] * 1e3}]]]
     set gate_load [expr {$cg + $ratio * [dict get $m1 load]}]
     set rate [expr {$ratio * [dict get $m1 current] / $gate_load}]
+    set value [expr {$slope * $vov / $rate}]
     dict set terms speed [dict create equation 15 bench "triangular peak at V'imax" \
-        value [expr {$slope * $vov / $rate}] \
+        value $value paper $value \
         note [format "gate rises %.3f V to turn M1 off at %.3g V/s, lambda Ch V'imax on %.1f fF" \
             $vov $rate [expr {$gate_load * 1e15}]]]
 
@@ -781,19 +804,6 @@ proc golden::size::size {profile constants drawn folder args} {
     # Rh against its window at every point
     set rh [rh $profile $strips $poles]
 
-    # Budget at its point
-    set gain [dict create a0max [dict get $figures a0max] cg [dict get $figures cg_at] \
-        gate [dict get $figures gate] offset [dict get $figures offset]]
-    set budget [budget $profile $constants $m1 $pair $ratio $gain $rh]
-    foreach {key limit what} [list total_status $golden::size::allot_total "magnitudes" \
-            positive_status $golden::size::allot_positive "positive terms at the peak"] {
-        if {[dict get $budget $key] ne "pass"} {
-            set sum [dict get $budget [lindex [split $key _] 0]]
-            refuse [format "budget: the %s come to %.2f mV, over the %.1f mV allotted" \
-                $what [expr {$sum * 1e3}] [expr {$limit * 1e3}]]
-        }
-    }
-
     # Final sizes against the channel's rules, then their netlist and
     # margins, in a folder of their own
     set sizes [assemble $drawn $m1 $pair $rh [dict get $ratio units]]
@@ -805,6 +815,24 @@ proc golden::size::size {profile constants drawn folder args} {
     set margins [golden::margins::check $profile $netlist [file join $folder margins final] \
         -jobs $jobs -label "size margins"]
     refuse_misses $margins "the sized netlist"
+
+    # Budget at its point, its refined terms measured on the sized netlist
+    set gain [dict create a0max [dict get $figures a0max] cg [dict get $figures cg_at] \
+        gate [dict get $figures gate] offset [dict get $figures offset]]
+    set run [golden::terms::run $profile $netlist [file join $folder terms] [dict get $figures a0max] \
+        [dict get $m1 vgate] [dict get $golden::gain::points $budget_point]]
+    set results [golden::runner::run_all [list [dict filter $run key name folder deck expect]] \
+        -jobs $jobs -label "size budget terms"]
+    set refined [golden::terms::forms $run [dict get $results [dict get $run name]]]
+    set budget [budget $profile $constants $m1 $pair $ratio $gain $rh $refined]
+    foreach {key limit what} [list total_status $golden::size::allot_total "magnitudes" \
+            positive_status $golden::size::allot_positive "positive terms at the peak"] {
+        if {[dict get $budget $key] ne "pass"} {
+            set sum [dict get $budget [lindex [split $key _] 0]]
+            refuse [format "budget: the %s come to %.2f mV, over the %.1f mV allotted" \
+                $what [expr {$sum * 1e3}] [expr {$limit * 1e3}]]
+        }
+    }
 
     return [dict create sizes $sizes bounds $bounds lambda [dict get $ratio lambda] m1 $m1 pair $pair rh $rh \
         resistor $resistor strips $strips ratio $ratio sink $sink drive $drive budget $budget gain $measured \
@@ -939,7 +967,7 @@ proc golden::size::write_equations {profile sized path source} {
     set results [list \
         eq1_gate [dict get $m1 vgate] \
         eq2_width [expr {[dict get $m1 eq2_width] * 1e-6}] \
-        eq3_cgd [dict get $budget terms cgd value] \
+        eq3_cgd [dict get $budget terms cgd paper] \
         eq10_sigma [dict get $pair sigma] \
         eq11_paper [dict get $budget terms cc paper] \
         eq11_refined [dict get $pair coupling] \
@@ -993,23 +1021,24 @@ proc golden::size::write_budget {budget markdown csv source} {
     # CSV
     set channel [open $csv w]
     puts $channel "# Generated by bin/golden size from $source. Do not edit."
-    puts $channel "term,equation,bench,value_V,note"
+    puts $channel "term,equation,bench,value_V,paper_V,note"
     dict for {name term} [dict get $budget terms] {
         puts $channel [join [list $name [dict get $term equation] \"[dict get $term bench]\" \
-            [format %.6g [dict get $term value]] \"[string map {\" '} [dict get $term note]]\"] ,]
+            [format %.6g [dict get $term value]] [format %.6g [dict get $term paper]] \
+            \"[string map {\" '} [dict get $term note]]\"] ,]
     }
     set rh [dict get $budget rh]
-    puts $channel "rh_triangular,18,\"triangular peak at V'imax\",[format %.6g [dict get $rh triangular]],\"Rh [format %.0f [dict get $rh value]] Ohm\""
-    puts $channel "rh_shaped,18,\"CR-RC2 peak of the profile\",[format %.6g [dict get $rh shaped]],\"Rh [format %.0f [dict get $rh value]] Ohm\""
+    puts $channel "rh_triangular,18,\"triangular peak at V'imax\",[format %.6g [dict get $rh triangular]],[format %.6g [dict get $rh triangular]],\"Rh [format %.0f [dict get $rh value]] Ohm\""
+    puts $channel "rh_shaped,18,\"CR-RC2 peak of the profile\",[format %.6g [dict get $rh shaped]],[format %.6g [dict get $rh shaped]],\"Rh [format %.0f [dict get $rh value]] Ohm\""
     set drive [dict get $budget drive]
-    puts $channel "m1_drive,1,\"M1 held at the Eq. 1 gate\",[format %.6g [dict get $drive vgate]],\"gate voltage for [format %.3g [dict get $drive current]] A\""
+    puts $channel "m1_drive,1,\"M1 held at the Eq. 1 gate\",[format %.6g [dict get $drive vgate]],[format %.6g [dict get $drive vgate]],\"gate voltage for [format %.3g [dict get $drive current]] A\""
     dict for {point entry} [dict get $drive points] {
-        puts $channel "m1_drive_$point,1,\"M1 held at the Eq. 1 gate, [dict get $entry corner] [dict get $entry vdd] V [dict get $entry temp] C\",[format %.6g [dict get $entry vgate]],\"gate voltage for [format %.3g [dict get $drive current]] A, VT [format %.4f [dict get $entry vt]] V\""
+        puts $channel "m1_drive_$point,1,\"M1 held at the Eq. 1 gate, [dict get $entry corner] [dict get $entry vdd] V [dict get $entry temp] C\",[format %.6g [dict get $entry vgate]],[format %.6g [dict get $entry vgate]],\"gate voltage for [format %.3g [dict get $drive current]] A, VT [format %.4f [dict get $entry vt]] V\""
     }
-    puts $channel "a0max,9,\"slow peak\",[format %.6g [dict get $budget a0max]],\"A0,max at $budget_point, a gain without unit, which the finite-gain term divides by\""
+    puts $channel "a0max,9,\"slow peak\",[format %.6g [dict get $budget a0max]],[format %.6g [dict get $budget a0max]],\"A0,max at $budget_point, a gain without unit, which the finite-gain term divides by\""
     set cmrr [dict get $budget terms cmrr]
-    puts $channel "cmrr_input_min,9,\"slow peak at input_min\",[format %.6g [dict get $cmrr low]],\"the CMRR term at input_min\""
-    puts $channel "cmrr_input_max,9,\"slow peak at input_max\",[format %.6g [dict get $cmrr high]],\"the CMRR term at input_max\""
+    puts $channel "cmrr_input_min,9,\"slow peak at input_min\",[format %.6g [dict get $cmrr low]],[format %.6g [dict get $cmrr paper_low]],\"the CMRR term at input_min\""
+    puts $channel "cmrr_input_max,9,\"slow peak at input_max\",[format %.6g [dict get $cmrr high]],[format %.6g [dict get $cmrr paper_high]],\"the CMRR term at input_max\""
     close $channel
 
     # Markdown
@@ -1017,14 +1046,18 @@ proc golden::size::write_budget {budget markdown csv source} {
     puts $channel "<!-- Generated by bin/golden size from $source. Do not edit. -->"
     puts $channel "# Error budget"
     puts $channel ""
-    puts $channel "Each term is estimated at $budget_point for the condition of its isolating bench, signed, in millivolts."
+    puts $channel "Each term is estimated at $budget_point for the condition of its isolating bench, signed, in millivolts. The budget takes the refined form, and the paper's form stands beside it."
     puts $channel ""
-    puts $channel "| Term | Equation | Isolating bench | Estimate (mV) | Basis |"
-    puts $channel "|---|---|---|---|---|"
+    puts $channel "| Term | Equation | Isolating bench | Estimate (mV) | Paper's form (mV) | Basis |"
+    puts $channel "|---|---|---|---|---|---|"
     dict for {name term} [dict get $budget terms] {
         set value [millivolts [dict get $term value]]
-        if {$name eq "offset"} {set value "±[string range $value 1 end]"}
-        puts $channel "| [dict get $titles $name] | [dict get $term equation] | [dict get $term bench] | $value | [dict get $term note] |"
+        set paper [millivolts [dict get $term paper]]
+        if {$name eq "offset"} {
+            set value "±[string range $value 1 end]"
+            set paper "±[string range $paper 1 end]"
+        }
+        puts $channel "| [dict get $titles $name] | [dict get $term equation] | [dict get $term bench] | $value | $paper | [dict get $term note] |"
     }
     puts $channel ""
     puts $channel "The Rh term and the M1 drive are given beside the ten terms."

@@ -8,6 +8,7 @@ M1 drive at the gate that Eq. 1 predicts
 
 @HEADER@
 .temp @TEMP@
+@OPTIONS@
 .include @NETLIST@
 
 vsupply  vdd   0  @VDD@

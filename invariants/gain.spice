@@ -13,16 +13,18 @@ Finite gain on slow peaks with an ideal-gain amplifier in place of the OTA
 
 @HEADER@
 .temp @TEMP@
+@OPTIONS@
 .include @NETLIST@
 
 .param tau = @TAU@  start = @START@  base = @BASELINE@  amp = 1  edge = @EDGE@
-* unit-height CR-RC2 shape, peak at x = 2*tau
+* unit-height CR-RC2 shape, peak at x = 2*tau, held at its peak until
+* the falling edge
 .func shape(x) {(max(x,0)/tau)**2*exp(-max(x,0)/tau)/(4*exp(-2))}
 
 vsupply  vdd   0  @VDD@
 ibias    vdd   ibias  @IBIAS@
 vrst     rst   0  pwl(0 @VDD@ 500n @VDD@ 501n 0)
-bin      in    0  V = base + amp*shape(time - start)*(time < edge ? 1 : 0)
+bin      in    0  V = base + amp*shape(min(time - start, 2*tau))*(time < edge ? 1 : 0)
 bamp     amp_in   0  V = max(0, min(@VDD@, @VDD@ - @GAIN@*(v(in) - v(xdut.sense))))
 ramp     amp_in   amp_out  1k
 camp     amp_out  0  10p

@@ -12,6 +12,7 @@ Offset of the input pair, @SAMPLES@ mismatch samples
 
 @HEADER@
 .temp @TEMP@
+@OPTIONS@
 .include @NETLIST@
 
 vsupply  vdd    0  @VDD@

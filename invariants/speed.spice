@@ -9,6 +9,7 @@ Finite speed on a triangular peak at V'imax
 
 @HEADER@
 .temp @TEMP@
+@OPTIONS@
 .include @NETLIST@
 
 vsupply  vdd   0  @VDD@
@@ -21,7 +22,7 @@ xdut vdd 0 in out rst ibias @CELL@
 
 .control
 set numdgt=10
-tran 0.1n @STOP@
+tran @STEP@ @STOP@
 let difference = v(xdut.hold) - @PEAK@
 let following = v(xdut.hold) - v(in)
 meas tran held_error find difference at=@HELD@

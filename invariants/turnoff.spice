@@ -1,17 +1,22 @@
 Turn-off charge of M1 at two held levels
 * ------------------------------------------------------------------
-* turnoff.spice -- M1's gate stepped to vdd in 1 ps
+* turnoff.spice -- M1's gate stepped to vdd in 0.1 ps
 * ------------------------------------------------------------------
 * Stand-ins of this bench only: an ideal source drives the gate in place
-* of the OTA, and a 0 V source shorts Rh so that its drop does not move
-* charge after the turn-off. The gate sits at the Eq. 1 gate, so that M1
-* charges Ch at about V'imax, and steps to vdd when the hold node
-* crosses a level. The step of the hold node is the charge that M1's
-* turn-off moves into Ch. meas keeps the seven digits that it prints,
-* so the step is measured on the hold node less its level.
+* of the OTA, a 0 V source shorts Rh so that its drop does not move
+* charge after the turn-off, and the hold-side input device is taken
+* out. That device's source lags the ramp and would relax after the
+* turn-off, reaching the hold node through its Cgs within the 1 ns read.
+* The gate sits at the Eq. 1 gate, so that M1 charges Ch at about
+* V'imax, and steps to vdd in 0.1 ps when the hold node crosses a level;
+* a slower step adds the charge that M1 conducts while it turns off. The
+* step of the hold node is the charge that M1's turn-off moves into Ch.
+* meas keeps the seven digits that it prints, so the step is measured on
+* the hold node less its level.
 
 @HEADER@
 .temp @TEMP@
+@OPTIONS@
 .include @NETLIST@
 
 .param tstep = 1
@@ -21,7 +26,7 @@ ibias    vdd   ibias  @IBIAS@
 vin      in    0  @BASELINE@
 vrst     rst   0  pwl(0 @VDD@ 150n @VDD@ 151n 0)
 vshort   xdut.sense  xdut.hold  0
-vgate    xdut.gate   0  pwl(0 @VDD@ 200n @VDD@ 201n @GATE@ {tstep} @GATE@ {tstep + 1p} @VDD@)
+vgate    xdut.gate   0  pwl(0 @VDD@ 200n @VDD@ 201n @GATE@ {tstep} @GATE@ {tstep + 0.1p} @VDD@)
 
 xdut vdd 0 in out rst ibias @CELL@
 
@@ -30,7 +35,7 @@ set numdgt=10
 * Gate held on: the times at which the hold node crosses each level
 alterparam tstep = 1
 reset
-tran 0.1n @SEARCH@
+tran @STEP@ @SEARCH@
 meas tran time_low when v(xdut.hold)=@LOW@ cross=1
 meas tran time_high when v(xdut.hold)=@HIGH@ cross=1
 let settled_low = time_low + @SETTLE@
@@ -47,7 +52,7 @@ destroy all
 
 alterparam tstep = $time_low
 reset
-tran 0.1n $stop_low
+tran @STEP@ $stop_low
 meas tran level_low find v(xdut.hold) at=$time_low
 let moved = v(xdut.hold) - level_low
 meas tran before_low find moved at=$time_low
@@ -59,7 +64,7 @@ destroy all
 
 alterparam tstep = $time_high
 reset
-tran 0.1n $stop_high
+tran @STEP@ $stop_high
 meas tran level_high find v(xdut.hold) at=$time_high
 let moved = v(xdut.hold) - level_high
 meas tran before_high find moved at=$time_high

@@ -16,8 +16,8 @@
 
 import sys
 
-from sympy import (Eq, Poly, Rational, diff, exp, expand, fraction, limit, oo,
-                   pi, series, simplify, solve, sqrt, symbols, together)
+from sympy import (Eq, Function, Poly, Rational, diff, exp, expand, fraction, integrate,
+                   limit, log, oo, pi, series, simplify, solve, sqrt, symbols, together)
 
 # ------------------------------------------------------------------
 # Symbols, all positive reals
@@ -35,6 +35,12 @@ s = symbols('s')
 D = symbols('D', positive=True)
 
 Cc_ = symbols('C_c', positive=True)
+
+# Refined static terms
+(ratio, beta, Vocm, CMRR, Vm, Vmax, Qg, Qm1, edge_mid, edge_max) = symbols(
+    'r beta V_ocm CMRR V_m V_max Q_g Q_m1 e_mid e_max', positive=True)
+(level_low, level_high, step_low, step_high) = symbols('V_1 V_2 y_1 y_2', positive=True)
+offset = Function('V_off')
 
 wh = 1 / (Ch * ro)          # pole of M1's output resistance on Ch
 K = A0 * gm * ro            # DC loop gain
@@ -82,6 +88,18 @@ CLAIMED = {
     'E13': Vhp * Cox * A / (3 * Ch),
     'E11_step': L * sqrt(2 / (mu * Cox)) * (sqrt(I) - sqrt(I / 2)) / sqrt(A),
     'E11_trade': Avt / c,                                  # pair area where offset and coupling balance
+    # Refined static terms
+    'R_turnoff': (eta * (VDD - Vg) + Rational(2, 5) * Rational(2, 3) * (VDD - Vg - VT)) * Cox * W * L / Ch,
+    'R_line_zero': step_low - (step_high - step_low) / (level_high - level_low) * level_low,
+    'R_line_drain': (step_high - step_low) / (level_high - level_low) * level_high,
+    'R_slow_current': Ch * sqrt(kappa / (A0 * ratio)),     # gm / Id = r
+    'E9': (Vg - Vocm) / A0 + offset(Vi) - (2 * Vi - VDD) / (2 * CMRR),
+    'R_gain': -(VDD - Vg) / A0,
+    'R_vocm': (VDD - Vocm) / A0 + offset(Vm) - (2 * Vm - VDD) / (2 * CMRR),
+    'R_cmrr': offset(Vi) - offset(Vm) - ((2 * Vi - VDD) - (2 * Vm - VDD)) / (2 * CMRR),
+    'R_cc_step': sqrt(2 * I / beta) * (1 - 1 / sqrt(2)),   # beta = mu Cox W / L
+    'R_cc': (-Qg + Qm1) / Ch,
+    'R_ci': (edge_max - edge_mid) / (Vmax - Vm) * Vmax,
 }
 
 
@@ -326,6 +344,167 @@ def step_E11_E13():
         zero(coupling - CLAIMED['E11']) and zero(Vhp * growth / Ch - CLAIMED['E13'])
 
 
+# ------------------------------------------------------------------
+# Refined static terms
+# ------------------------------------------------------------------
+
+def step_R_turnoff():
+    """M1 turning off from saturation releases into its drain the overlap
+    charge over the gate step and the drain's share of the channel charge
+    (Ward-Dutton, 2/5 of (2/3) Cox W L Vov). Eqs. 3 and 5 are this with
+    an intrinsic Cgd of Cox W L / 3, which is zero in saturation, and a
+    third of the channel charge in place of the 2/5 of two thirds."""
+    u, v = symbols('u v', positive=True)
+    overdrive = VDD - Vg - VT
+
+    # Saturated square-law channel, per unit of x / L
+    density = Cox * W * L * overdrive * sqrt(1 - u)
+    channel = integrate(density, (u, 0, 1))
+    drain_share = integrate(u * density, (u, 0, 1))
+    overlap = integrate(eta * Cox * W * L, (v, Vg, VDD))
+    refined = (overlap + drain_share) / Ch
+
+    # Intrinsic Cgd at the saturation edge
+    drive, far = symbols('v_gs v_gd', positive=True)
+    saturated_cgd = limit(diff(charge(drive, far), far), far, 0)
+
+    # Eqs. 3 and 5 with that Cgd and the drain's own share
+    coupling = series((VDD - Vg) * Cgd / (Ch + Cgd), Cgd, 0, 2).removeO()
+    paper = CLAIMED['E3'] + Cox * W * L * overdrive / (3 * Ch)
+    corrected = coupling.subs(Cgd, Cox * W * L * (saturated_cgd + eta)) + drain_share / Ch
+    return zero(channel - Rational(2, 3) * Cox * W * L * overdrive) and \
+        zero(drain_share / channel - Rational(2, 5)) and \
+        zero(refined - CLAIMED['R_turnoff']) and saturated_cgd == 0 and \
+        zero(corrected - CLAIMED['R_turnoff']) and \
+        zero(paper - refined - Cox * W * L * (VDD - Vg) / (3 * Ch) - Cox * W * L * overdrive / (15 * Ch))
+
+
+def step_R_drain():
+    """The drain stays at its held level while M1 turns off, so a junction
+    charge Qj(Vd) cancels from the released charge. The line through the
+    steps at two levels gives back both: its value at zero plus its slope
+    times the level."""
+    junction = Function('Q_j')
+    held, on_share, off_share = symbols('V_d q_on q_off', positive=True)
+    released = (off_share + junction(held)) - (on_share + junction(held))
+    zero_value = CLAIMED['R_line_zero']
+    slope = CLAIMED['R_line_drain'] / level_high
+    base, rise = symbols('b k', positive=True)
+    straight = {step_low: base + rise * level_low, step_high: base + rise * level_high}
+    return simplify(released - (off_share - on_share)) == 0 and \
+        zero(zero_value + slope * level_low - step_low) and \
+        zero(zero_value + CLAIMED['R_line_drain'] - step_high) and \
+        zero(zero_value.subs(straight) - base) and \
+        zero(CLAIMED['R_line_drain'].subs(straight) - rise * level_high)
+
+
+def step_R_gain():
+    """Slow peak, Vi = Vp - kappa t^2 / 2, with the loop holding
+    e = -(VDD - Vg) / A0 and M1 in weak inversion (gm / Id = r). At the
+    peak I = Ch de/dt, and to leading order in 1 / A0 the current falls
+    as dI/dt = -Ch kappa, so I = Ch^2 kappa / (A0 gm) = Ch sqrt(kappa /
+    (A0 r)). Eq. 9 with the output at rest at VDD, no offset and no
+    common-mode error gives the finite-gain term; at the paper's gate,
+    VDD - VT, it is -VT / A0."""
+    current0, gate0, scale = symbols('I_0 V_0 I_s', positive=True)
+    first, second = symbols('i_1 i_2', real=True)
+
+    # Weak inversion: the gate against M1's current
+    gate = lambda current: gate0 - log(current / scale) / ratio
+    current_at = lambda voltage: scale * exp(ratio * (gate0 - voltage))
+    transconductance = -diff(current_at(Vg), Vg)
+    if not zero(transconductance / current_at(Vg) - ratio):
+        return False
+
+    # Current near the peak as a series in t
+    current = current0 + first * t + second * t**2 / 2
+    held = Vhp - kappa * t**2 / 2 - (VDD - gate(current)) / A0
+    falling = limit(Ch * diff(held, t, 2).subs(t, 0), A0, oo)
+    at_peak = Eq(current0, (Ch * diff(held, t)).subs(t, 0).subs(first, falling))
+    solved = solve(at_peak, current0)
+    if len(solved) != 1 or not zero(solved[0] - CLAIMED['R_slow_current']):
+        return False
+
+    # Eq. 8 solved for Vh - Vi with Vh + Vi taken as 2 Vi: Eq. 9
+    voltage = symbols('v_off', real=True)
+    eq8 = Eq(Vocm + A0 * (Vh - voltage - Vi) + A0 / CMRR * (2 * Vi - VDD) / 2, Vg)
+    error = solve(eq8, Vh)[0] - Vi
+    ideal = limit(error.subs({Vocm: VDD, voltage: 0}), CMRR, oo)
+    return zero(falling + Ch * kappa) and \
+        zero(CLAIMED['R_slow_current'] - Ch**2 * kappa / (A0 * ratio * CLAIMED['R_slow_current'])) and \
+        zero(error - CLAIMED['E9'].subs(offset(Vi), voltage)) and \
+        zero(ideal - CLAIMED['R_gain']) and zero(CLAIMED['R_gain'].subs(Vg, VDD - VT) + VT / A0)
+
+
+def step_R_cmrr():
+    """The channel's error against the ideal-gain loop's (Vo,cm at VDD,
+    no offset, CMRR infinite) at the same gate and A0: the finite gain
+    cancels. The difference at the middle level is the Vo,cm term, and
+    the difference between a level and the middle leaves the CMRR term's
+    change and the offset's change with the level."""
+    real = lambda level: CLAIMED['E9'].subs(Vi, level)
+    ideal = lambda level: limit(CLAIMED['E9'].subs(Vi, level).subs(offset(level), 0).subs(Vocm, VDD),
+                                CMRR, oo)
+    difference = lambda level: real(level) - ideal(level)
+    vocm = difference(Vm)
+    cmrr = difference(Vi) - vocm
+    return simplify(diff(difference(Vi), Vg)) == 0 and \
+        zero(vocm - CLAIMED['R_vocm']) and zero(cmrr - CLAIMED['R_cmrr']) and \
+        simplify(diff(cmrr, Vocm)) == 0 and \
+        zero(CLAIMED['R_cmrr'].subs(offset(Vi), offset(Vm)) + (Vi - Vm) / CMRR)
+
+
+def step_R_cc():
+    """Falling input edge: the input device turns off and the hold-side
+    device carries the tail current I in place of I / 2. Its source
+    falls by Vgs(I) - Vgs(I / 2), in the square law sqrt(2 I / beta)
+    (1 - 1 / sqrt 2), the refined Eq. 11 step at beta = mu Cox A / L^2. The
+    gate takes the charge of its source and drain steps from the hold
+    node, and M1 turning off gives back Qm1: the hold node steps by
+    (Qm1 - Qg) / Ch to leading order, negative without Qm1, where Eq. 11
+    prints a positive error."""
+    v, drop, held = symbols('v dV_gs dV_h', real=True)
+    roots = [root for root in solve(Eq(I, beta / 2 * (v - VT)**2), v)
+             if (root - VT).subs(VT, 0).is_positive]
+    if len(roots) != 1:
+        return False
+    vgs = lambda current: roots[0].subs(I, current)
+    step = simplify(vgs(I) - vgs(I / 2))
+
+    # Charge on the hold node, the gate's share of it and M1's release
+    cgs, cgd, dvd = symbols('C_gs C_gd dV_d', positive=True)
+    balance = Eq(Ch * held + cgs * drop + cgd * (held + dvd), Qm1)
+    hold_step = solve(balance, held)[0]
+    leading = limit(Ch * hold_step, Ch, oo) / Ch
+    gate_charge = cgs * drop + cgd * dvd
+
+    # Eq. 11 with the edge signed, a fall of dVi
+    signed = series(-dVi * Cc_ / (Ch + Cc_), Cc_, 0, 2).removeO()
+    return zero(step - CLAIMED['R_cc_step']) and CLAIMED['R_cc_step'].is_positive and \
+        zero(CLAIMED['R_cc_step'].subs(beta, mu * Cox * A / L**2) - CLAIMED['E11_step']) and \
+        zero(leading - CLAIMED['R_cc'].subs(Qg, gate_charge)) and \
+        CLAIMED['R_cc'].subs(Qm1, 0).is_negative and \
+        signed.is_negative and CLAIMED['E11'].is_positive
+
+
+def step_R_ci():
+    """Ci as the edge term's rise from the middle level to Vmax, taken to
+    Vmax: for an edge that grows as k V it is k Vmax, Eq. 13's Vhp Ci / Ch
+    at Vhp = Vmax with Ci / Ch = k. An edge that does not depend on the
+    level, such as the square-law one, gives zero."""
+    base, rise = symbols('b k', positive=True)
+    edge = lambda voltage: base + rise * voltage
+    linear = CLAIMED['R_ci'].subs({edge_max: edge(Vmax), edge_mid: edge(Vm)})
+    flat = CLAIMED['R_ci'].subs({edge_max: base, edge_mid: base})
+
+    # Square-law edge: no level in it
+    cgs, cgd, dvd = symbols('C_gs C_gd dV_d', positive=True)
+    square_law = (Qm1 - cgs * CLAIMED['R_cc_step'] - cgd * dvd) / Ch
+    levels = CLAIMED['R_ci'].subs({edge_max: square_law, edge_mid: square_law})
+    return zero(linear - rise * Vmax) and zero(flat) and \
+        not square_law.free_symbols & {Vi, Vh, Vhp, Vm, Vmax} and zero(levels)
+
+
 STEPS = [
     ('A.1 loop of Fig. 9', step_A1),
     ('A.2 damping factor', step_A2),
@@ -348,6 +527,12 @@ STEPS = [
     ('Eq. 10 offset', step_E10),
     ('Eqs. 11 and 13 input capacitances', step_E11_E13),
     ('Eqs. 10 and 11 refined coupling and trade', step_E11),
+    ('Eqs. 3 and 5 refined turn-off charge', step_R_turnoff),
+    ('Eq. 6 refined drain capacitance', step_R_drain),
+    ('Eq. 9 refined finite gain', step_R_gain),
+    ('Eq. 9 refined Vo,cm and CMRR', step_R_cmrr),
+    ('Eqs. 11 and 12 refined input coupling', step_R_cc),
+    ('Eq. 13 refined input capacitance', step_R_ci),
 ]
 
 

@@ -88,7 +88,7 @@ proc differences {ours theirs tolerance} {
 test steps-hold {every step of the notes holds} -body {
     lassign [notes $script] status output
     list $status [lindex [split [string trim $output] \n] end]
-} -result {0 {derivation: 21 steps hold}}
+} -result {0 {derivation: 27 steps hold}}
 
 test mutation-damping {a factor of 2 in A.2 fails at that step} -body {
     lassign [notes [mutated damping_halved]] status output
@@ -104,6 +104,11 @@ test mutation-peak {a sign turned in the CR-RC2 peak term fails at that step} -b
     lassign [notes [mutated peak_sign]] status output
     list $status [lindex [split [string trim $output] \n] end]
 } -result {1 {derivation: step Eq. 18 lag and peak failed}}
+
+test mutation-slow-peak {the slow-peak current without its square root fails at that step} -body {
+    lassign [notes [mutated slow_peak_root]] status output
+    list $status [lindex [split [string trim $output] \n] end]
+} -result {1 {derivation: step Eq. 9 refined finite gain failed}}
 
 # ------------------------------------------------------------------
 # Values and the comparison

@@ -14,9 +14,14 @@ set golden::runner::progress [open /dev/null w]
 set cases [file join $root tests cases invariants]
 set work [file join $root build invariantstest]
 
-proc refusal {script} {
+# The error code of a refusal, and with words whether its message holds them
+proc refusal {script {words ""}} {
     if {[catch {uplevel 1 $script} message options]} {
-        return [lrange [dict get $options -errorcode] 0 1]
+        set code [lrange [dict get $options -errorcode] 0 1]
+        if {$words eq ""} {
+            return $code
+        }
+        return [list $code [string match "*$words*" $message]]
     }
     return "no error"
 }
@@ -75,20 +80,31 @@ test budget-read {the budget's rows are read as numbers} -body {
 } -result {0.0006 0.0 150.0 19}
 
 test budget-missing {a missing budget file stops the command} -body {
-    refusal {golden::invariants::read_budget [file join $cases none.csv]}
-} -result {GOLDEN INVARIANTS}
+    refusal {golden::invariants::read_budget [file join $cases none.csv]} "the budget"
+} -result {{GOLDEN INVARIANTS} 1}
+
+test budget-old-header {a budget without the paper column is refused} -body {
+    refusal {golden::invariants::read_budget [file join $cases budget_old_header.csv]} \
+        "the header is not term,equation,bench,value_V,paper_V,note"
+} -result {{GOLDEN INVARIANTS} 1}
 
 test budget-garbled {a budget value that is not a number stops the command} -body {
-    refusal {golden::invariants::read_budget [file join $cases budget_garbled.csv]}
-} -result {GOLDEN INVARIANTS}
+    refusal {golden::invariants::read_budget [file join $cases budget_garbled.csv]} \
+        "value '-0.005x' of a0 is not a number"
+} -result {{GOLDEN INVARIANTS} 1}
+
+test budget-paper-garbled {a paper's form that is not a number stops the command} -body {
+    refusal {golden::invariants::read_budget [file join $cases budget_paper_garbled.csv]} \
+        "the paper's form '0.028x' of cc is not a number"
+} -result {{GOLDEN INVARIANTS} 1}
 
 test budget-unparsed {a budget line out of form stops the command} -body {
-    refusal {golden::invariants::read_budget [file join $cases budget_unparsed.csv]}
-} -result {GOLDEN INVARIANTS}
+    refusal {golden::invariants::read_budget [file join $cases budget_unparsed.csv]} "unparsed line 'vocm 9"
+} -result {{GOLDEN INVARIANTS} 1}
 
 test budget-row-missing {a budget without a compared term stops the comparison} -body {
     set budget [golden::invariants::read_budget [file join $cases budget_no_speed.csv]]
-    refusal {golden::invariants::comparisons $budget [figures_all] 7.5e-6}
+    refusal {golden::invariants::comparisons $budget [figures_all] 7.5e-6} "the budget gives no speed"
 } -setup {
     proc figures_all {} {
         set figures {}
@@ -100,7 +116,7 @@ test budget-row-missing {a budget without a compared term stops the comparison} 
         }
         return $figures
     }
-} -result {GOLDEN INVARIANTS}
+} -result {{GOLDEN INVARIANTS} 1}
 
 test misses-read {listed misses hold both figures and the reason} -body {
     set misses [golden::invariants::read_misses [file join $cases misses]]
@@ -171,6 +187,97 @@ test judge-pass {a term in the band passes} -body {
     lassign [golden::invariants::judge [dict create m1_drive_tt_27 [found 7.5e-6 8.3e-6 A]] {}] lines failed
     list $failed [lindex $lines 0]
 } -result {0 {invariant passed: m1_drive_tt_27 budget 7.5e-06 A bench 8.3e-06 A ratio 1.107}}
+
+# ------------------------------------------------------------------
+# Resolution of the bench figures
+# ------------------------------------------------------------------
+test resolution-read {each term's resolution is read, zero included} -body {
+    golden::invariants::read_resolution [file join $cases resolution.csv]
+} -result {turnoff 1.81e-07 a0 2e-08 offset 0 cc 1.74e-06 m1_drive_tt_27 1e-11}
+
+test resolution-missing {a missing resolution file stops the command} -body {
+    refusal {golden::invariants::read_resolution [file join $cases none.csv]} "the resolution file"
+} -result {{GOLDEN INVARIANTS} 1}
+
+test resolution-no-tight {a header without the tight column is refused} -body {
+    refusal {golden::invariants::read_resolution [file join $cases resolution_no_tight.csv]} \
+        "the header is not term,bench,tight,resolution,unit"
+} -result {{GOLDEN INVARIANTS} 1}
+
+test resolution-garbled-header {a header of other separators is refused} -body {
+    refusal {golden::invariants::read_resolution [file join $cases resolution_garbled_header.csv]} \
+        "the header is not term,bench,tight,resolution,unit"
+} -result {{GOLDEN INVARIANTS} 1}
+
+test resolution-unparsed {a line of four fields stops the command} -body {
+    refusal {golden::invariants::read_resolution [file join $cases resolution_unparsed.csv]} "unparsed line 'a0,"
+} -result {{GOLDEN INVARIANTS} 1}
+
+test resolution-garbled {a resolution that is not a number stops the command} -body {
+    refusal {golden::invariants::read_resolution [file join $cases resolution_garbled.csv]} \
+        "'1.74e-06x' of cc is not a number"
+} -result {{GOLDEN INVARIANTS} 1}
+
+test resolution-negative {a resolution just under zero is refused} -body {
+    refusal {golden::invariants::read_resolution [file join $cases resolution_negative.csv]} \
+        "the resolution -1e-15 of offset is negative"
+} -result {{GOLDEN INVARIANTS} 1}
+
+test resolution-twice {a term given twice stops the command} -body {
+    refusal {golden::invariants::read_resolution [file join $cases resolution_twice.csv]} "a0 is given twice"
+} -result {{GOLDEN INVARIANTS} 1}
+
+test resolution-empty {a file of comments only holds no resolution} -body {
+    refusal {golden::invariants::read_resolution [file join $cases resolution_empty.csv]} "holds no resolution"
+} -result {{GOLDEN INVARIANTS} 1}
+
+# Five times a resolution of 1 uV is 5 uV
+test resolve-edge {a figure just under five times its resolution fails, just over it stands, of either sign} -body {
+    lmap bench {4.99e-6 5.01e-6 -4.99e-6 -5.01e-6} {
+        lindex [golden::invariants::resolve [dict create cc [found $bench $bench]] {cc 1e-6}] 1
+    }
+} -result {1 0 1 0}
+
+test resolve-line {an unresolved figure prints the term, the figure and the resolution} -body {
+    lindex [golden::invariants::resolve [dict create cc [found -4.99e-6 -4.99e-6]] {cc 1e-6}] 0
+} -result {{invariant failed: cc bench -4.99e-06 V is under 5 times its resolution 1e-06 V}}
+
+test resolve-missing {a compared term missing from the resolution stops the command} -body {
+    set comparisons [dict create cc [found -0.0007 -0.0007] ci [found -5e-5 -5e-5]]
+    refusal {golden::invariants::resolve $comparisons {cc 1e-6}} "the resolution file gives no ci"
+} -result {{GOLDEN INVARIANTS} 1}
+
+# Written and read back: turnoff is larger at the default setting and a0
+# at the tight one, and both differences stand
+test resolution-difference {the resolution is the difference of the two settings, either way round} -body {
+    set default [dict create turnoff [found 0.00028 0.000284384] a0 [found -0.0037 -0.00370359]]
+    set tight [dict create turnoff [found 0.00028 0.000284203] a0 [found -0.0037 -0.00370357]]
+    set path [file join $work resolution_difference.csv]
+    golden::invariants::write_resolution $default $tight $path "the test"
+    golden::invariants::read_resolution $path
+} -setup {
+    file mkdir $work
+} -result {turnoff 1.81e-07 a0 2e-08}
+
+# Differences of 1.2 and 0.8 times the last printed digit, in volts and
+# in amperes
+test resolution-last-digit {a difference under the last printed digit gives that digit} -body {
+    set default [dict create \
+        cmrr_input_min  [found -9.1e-5  -9.114e-5] \
+        cmrr_input_max  [found 8.3e-6   8.27e-6] \
+        m1_drive_tt_27  [found 7.5e-6   8.31941e-6  A] \
+        m1_drive_ss_m40 [found 7.5e-6   6.36548e-6  A]]
+    set tight [dict create \
+        cmrr_input_min  [found -9.1e-5  -9.1152e-5] \
+        cmrr_input_max  [found 8.3e-6   8.278e-6] \
+        m1_drive_tt_27  [found 7.5e-6   8.319422e-6 A] \
+        m1_drive_ss_m40 [found 7.5e-6   6.365488e-6 A]]
+    set path [file join $work resolution_last_digit.csv]
+    golden::invariants::write_resolution $default $tight $path "the test"
+    golden::invariants::read_resolution $path
+} -setup {
+    file mkdir $work
+} -result {cmrr_input_min 1.2e-08 cmrr_input_max 1e-08 m1_drive_tt_27 1.2e-11 m1_drive_ss_m40 1e-11}
 
 # ------------------------------------------------------------------
 # Figures from the benches' output
@@ -272,6 +379,74 @@ test cell-two {a netlist of two subcircuits is refused} -body {
 } -result {GOLDEN INVARIANTS}
 
 # ------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------
+set channel_case [file join $cases channel.spice]
+set case_budget [golden::invariants::read_budget [file join $cases budget.csv]]
+
+# Each run's name, whether its deck sets the tight tolerance, and its
+# transient time steps
+proc solver {runs} {
+    set found {}
+    foreach run $runs {
+        set deck [dict get $run deck]
+        set steps [lsort -unique [lmap {line step} [regexp -all -inline -line {^tran (\S+)} $deck] {set step}]]
+        lappend found [dict get $run name] [regexp -line {^\.options reltol=1e-4$} $deck] $steps
+    }
+    return $found
+}
+
+test runs-default {the benches as compared: no options, 0.1 ns and 5 ns steps} -body {
+    solver [golden::invariants::runs $profile $case_budget $channel_case [file join $work decks]]
+} -result {turnoff 0 0.1n speed 0 0.1n slow 0 5n gain 0 5n offset 0 {} drive_tt_27 0 {} drive_ss_m40 0 {} drive_ss_85 0 {}}
+
+test runs-tight {the tight runs carry the setting's name, reltol 1e-4 and half the steps} -body {
+    solver [golden::invariants::runs $profile $case_budget $channel_case [file join $work decks] tight]
+} -result {turnoff_tight 1 0.05n speed_tight 1 0.05n slow_tight 1 2.5n gain_tight 1 2.5n offset_tight 1 {} drive_tt_27_tight 1 {} drive_ss_m40_tight 1 {} drive_ss_85_tight 1 {}}
+
+test runs-tight-folders {the tight runs have folders of their own} -body {
+    set folder [file join $work decks]
+    lsort -unique [lmap run [golden::invariants::runs $profile $case_budget $channel_case $folder tight] {
+        file dirname [dict get $run folder]
+    }]
+} -result [list [file join $work decks tight]]
+
+test runs-unknown-setting {a solver setting that is not defined stops the command} -body {
+    refusal {golden::invariants::runs $profile $case_budget $channel_case [file join $work decks] loose} \
+        "no solver setting loose"
+} -result {{GOLDEN INVARIANTS} 1}
+
+test runs-turnoff-netlist {the turn-off bench includes a copy of the netlist without XMI1} -body {
+    foreach run [golden::invariants::runs $profile $case_budget $channel_case [file join $work decks]] {
+        if {[dict get $run name] eq "turnoff"} {
+            set deck [dict get $run deck]
+        }
+    }
+    regexp -line {^\.include (\S+)$} [lindex [regexp -all -inline -line {^\.include \S+$} $deck] end] -> path
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    list [expr {$path eq [file join $work decks netlists turnoff.spice]}] \
+        [regexp -nocase {\mXMI1\M} $text] [regexp {\mXMI2\M} $text] [regexp {\mXM1\M} $text]
+} -result {1 0 1 1}
+
+# ------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------
+test run-unknown-option {an unknown option stops the command} -body {
+    refusal {golden::invariants::run $profile [file join $cases budget.csv] $channel_case \
+        [file join $cases misses] [file join $cases resolution.csv] [file join $work command] -seed 1} \
+        "unknown option -seed"
+} -result {{GOLDEN INVARIANTS} 1}
+
+test run-no-resolution {a missing resolution file stops the command before any bench} -body {
+    file delete -force [file join $work command]
+    list [refusal {golden::invariants::run $profile [file join $cases budget.csv] $channel_case \
+        [file join $cases misses] [file join $cases none.csv] [file join $work command]} "the resolution file"] \
+        [file exists [file join $work command]]
+} -result {{{GOLDEN INVARIANTS} 1} 0}
+
+# ------------------------------------------------------------------
 # Each kind of bench figure against a hand calculation, on the built channel
 # ------------------------------------------------------------------
 set build [file join $root build spectroscopy]
@@ -300,6 +475,8 @@ if {$built} {
 # M1 turns off from saturation: the overlap, eta Cox W L, takes the whole
 # gate step from the Eq. 1 gate to vdd, and the drain takes 40 % of the
 # channel charge 2/3 Cox W L (VDD - Vg - VT) (xpart 0 in the model card).
+# The bench runs without the hold-side input device, so the step is M1's
+# charge alone.
 test hand-turnoff {turn-off step at input_max against Cox W L and the overlap} -constraints built -body {
     set gate [dict get $budget m1_drive_tt_27]
     set step [expr {3.3 - $gate}]
@@ -317,18 +494,26 @@ test hand-static {static error of the ideal-gain bench against (Vg - VDD) / A0} 
     near [golden::invariants::one $results gain error_mid] [expr {($gate - 3.3) / [dict get $budget a0max]}] 0.05
 } -result ok
 
-# The falling edge moves the pair's common source, and the hold-side
-# device's Cgs, (2/3 + eta) Cox W L, carries that step to Ch.
-# Listed miss: on the channel whose pair and tail grew with the margins,
-# the bench's edge step is 0.72 of this hand figure (the cc row of
-# invariants/misses); it was within 3 % before. The test holds the ratio,
-# so that a change of either shows.
-test hand-edge-miss {edge step at input_max against the common-source step through Cgs (listed miss)} -constraints built -body {
+# The falling edge steps the hold-side device's source (the common
+# source, tail_max) and its drain. The slow bench prints the source step
+# but not the drain's, so the hand figure holds only the source step
+# through Cgs, (2/3 + eta) Cox W L, and leaves out the drain's step
+# through eta Cox W L.
+# Listed miss: the bench's edge step is 0.62 of this figure. It was 0.72
+# while the input decayed after the peak and turned part of the tail
+# current over to the hold side before the edge. Held at its peak, the
+# input leaves the whole source step to the edge, 43.6 mV against 36.3 mV
+# before, while the edge step grew only from 0.67 mV to 0.69 mV. The
+# square-law capacitances overstate the native device's gate charge in
+# moderate inversion. For the source and drain steps the model gives
+# 1.6e-15 C (the cc note of budget.csv), and these forms about 2.8e-15 C.
+# The test holds the ratio, so that a change of either shows.
+test hand-edge-miss {edge step at input_max against the source step through Cgs (listed miss)} -constraints built -body {
     set area [expr {[dict get $sizes MI1 w] * [dict get $sizes MI1 l] * 1e-12}]
     set cgs [expr {(2.0 / 3 + [nvt eta]) * [nvt cox] * $area}]
     set hand [expr {[golden::invariants::one $results slow tail_max] * $cgs / 2e-12}]
     format %.2f [expr {[golden::invariants::one $results slow edge_max] / $hand}]
-} -result 0.72
+} -result 0.62
 
 # Pelgrom: Avt over the root of the pair's area, with the measured Avt
 test hand-offset {offset spread against Avt / sqrt(Wi Li)} -constraints built -body {
@@ -356,6 +541,78 @@ test hand-drive {M1 current at the tt Eq. 1 gate against the square law} -constr
     set hand [expr {[pfet mu_cox] / 2 * 4 * 0.42 / 0.5 * $overdrive ** 2}]
     near [golden::invariants::one $results drive_tt_27 current] $hand 0.2
 } -result ok
+
+# ------------------------------------------------------------------
+# Planted bugs of the budget terms, in a copy of the repository
+# ------------------------------------------------------------------
+set planted [file join $root tests cases planted]
+set copy [file join $root build plantedtest repo]
+
+# Exit status and output of make in a folder. The variables of an outer
+# make are cleared, so that under make own-tests the copy's make gets
+# neither the flags nor the job server of the main tree's.
+proc make_in {folder args} {
+    set status [catch {exec env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL \
+        make --no-print-directory -C $folder {*}$args 2>@1} output options]
+    if {$status && [lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"} {
+        return [list [lindex [dict get $options -errorcode] 2] $output]
+    }
+    return [list $status $output]
+}
+
+# Budget rows that differ from the reference times their factor, or that
+# either side lacks
+proc moved {budget reference factors} {
+    set differ {}
+    foreach row [lsort -unique [concat [dict keys $budget] [dict keys $reference]]] {
+        if {![dict exists $budget $row] || ![dict exists $reference $row]} {
+            lappend differ $row
+            continue
+        }
+        set factor [expr {[dict exists $factors $row] ? [dict get $factors $row] : 1}]
+        set expected [expr {$factor * [dict get $reference $row]}]
+        if {abs([dict get $budget $row] - $expected) > 1e-5 * abs($expected)} {
+            lappend differ $row
+        }
+    }
+    return $differ
+}
+
+# The three patches go into one copy, because each costs a sizing run.
+# The copy keeps the main tree's constants and their timestamps, and make
+# is told to take them as they are, so only the sizing and the benches
+# run. The main tree's budget is the reference while it is newer than
+# those constants and make finds it up to date; otherwise the copy sizes
+# the unpatched sources first.
+test planted-terms {each planted term bug fails its own invariant and moves only its own rows} -constraints built -body {
+    file delete -force $copy
+    file mkdir [file join $copy build spectroscopy]
+    exec rsync -a --exclude=/build --exclude=/.git $root/ $copy/
+    exec cp -p [file join $build constants.tcl] [file join $copy build spectroscopy]
+    set keep [list -o build/spectroscopy/constants.tcl]
+
+    set current [expr {[file mtime [file join $build budget.csv]] >= [file mtime [file join $build constants.tcl]]
+        && [lindex [make_in $root -q {*}$keep build/spectroscopy/budget.csv] 0] == 0}]
+    if {$current} {
+        set reference [golden::invariants::read_budget [file join $build budget.csv]]
+    } else {
+        lassign [make_in $copy {*}$keep build/spectroscopy/budget.csv] status output
+        if {$status} {
+            error "the unpatched copy did not size: $output"
+        }
+        set reference [golden::invariants::read_budget [file join $copy build spectroscopy budget.csv]]
+    }
+
+    foreach name {turnoff_doubled cc_sign a0_halved} {
+        exec patch -s -p1 -d $copy -i [file join $planted $name.patch]
+    }
+    lassign [make_in $copy {*}$keep invariants] status output
+    set failed [lsort -unique [lmap {line term} [regexp -all -inline -line {^invariant failed: (\S+)} $output] {
+        set term
+    }]]
+    set patched [golden::invariants::read_budget [file join $copy build spectroscopy budget.csv]]
+    list [expr {$status != 0}] $failed [moved $patched $reference {cgd 2 qch 2 cc -1 a0 0.5}]
+} -result {1 {a0 cc turnoff} {}}
 
 test built-present {the hand calculations ran on a built channel} -body {
     set built

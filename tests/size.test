@@ -60,12 +60,22 @@ test constants-no-length {constants at another length stop the pair's sizing} -b
     refusal {golden::size::pair $profile $constants {MI1 {l 0.9 m 1}} 80e-6}
 } -result {GOLDEN SIZE}
 
+# Refined terms as golden::terms::forms gives them
+set refined {
+    overlap 2.0e-4 channel 8.0e-5 cd 5.0e-6 a0 -3.7e-3 vocm 1.0e-6
+    cmrr_low -9.0e-5 cmrr_high 8.0e-6 cc -6.8e-4 ci -4.0e-5
+    inputs {
+        turnoff_channel_min 1.65e-16 step_min 2.85e-4 step_max 2.9e-4 ideal_gate_mid 2.73
+        current_mid 3e-9 vgs_step_max 0.043 drain_step_max 0.087 gate_charge_max 1.6e-15
+        switch_charge_max 2.4e-16 edge_mid -6.6e-4 edge_max -6.8e-4
+    }
+}
 test constants-no-xi {constants without the xi table stop the budget} -body {
     set broken $constants
     dict unset broken devices pfet_g5v0d10v5 0.5 xi
     refusal {golden::size::budget $profile $broken $m1 $pair {lambda 6} \
         {a0max 150 cg 30e-15 gate 2.3 offset {0.007 0.0065 0.006}} \
-        {triangular -0.033 shaped -1.7e-4 value 4392}}
+        {triangular -0.033 shaped -1.7e-4 value 4392} $refined}
 } -result {GOLDEN SIZE}
 
 # ------------------------------------------------------------------
@@ -402,40 +412,57 @@ test strip-reversed {a long strip that does not exceed the short one fails} -bod
 # ------------------------------------------------------------------
 set rh [golden::size::rh $profile $strip [pole_at 1e9]]
 set gain {a0max 150 cg 30e-15 gate 2.3 offset {0.0072 0.0065 0.006}}
-proc terms {budget} {
+
+proc terms {budget {key value}} {
     set values {}
     dict for {name term} [dict get $budget terms] {
-        lappend values $name [dict get $term value]
+        lappend values $name [dict get $term $key]
     }
     return $values
 }
-set budget [golden::size::budget $profile $constants $m1 $pair {lambda 6} $gain $rh]
+set budget [golden::size::budget $profile $constants $m1 $pair {lambda 6} $gain $rh $refined]
 set values [terms $budget]
+set paper [terms $budget paper]
 
 # Eq. 3: (3.3 - 2.185029) x 1.344 fF / 2 pF. Eq. 5: 2.52 fF x 0.314971 / 6 pF.
 # Eq. 6: -2.5 x 2.52 fF x (1/3 + 0.3) / 2 pF.
-test budget-m1 {the three M1 terms by hand} -body {
-    list [near [dict get $values cgd] 7.49261e-4] [near [dict get $values qch] 1.32288e-4] \
-        [near [dict get $values cd] -1.995e-3]
-} -result {ok ok ok}
+test budget-m1 {the paper's three M1 terms by hand, the refined ones as measured} -body {
+    list [near [dict get $paper cgd] 7.49261e-4] [near [dict get $paper qch] 1.32288e-4] \
+        [near [dict get $paper cd] -1.995e-3] \
+        [dict get $values cgd] [dict get $values qch] [dict get $values cd]
+} -result {ok ok ok 2.0e-4 8.0e-5 5.0e-6}
 
 # Eq. 9: -0.8 / 150; (3.3 - 2.3) / 150 - 0.0065; CMRR -(0.0072 - 0.0065)
-test budget-eq9 {the three Eq. 9 terms by hand} -body {
-    list [near [dict get $values a0] -5.33333e-3] [near [dict get $values vocm] 1.66667e-4] \
-        [near [dict get $values cmrr] -7e-4]
-} -result {ok ok ok}
+test budget-eq9 {the paper's three Eq. 9 terms by hand, the refined ones as measured} -body {
+    list [near [dict get $paper a0] -5.33333e-3] [near [dict get $paper vocm] 1.66667e-4] \
+        [near [dict get $paper cmrr] -7e-4] \
+        [dict get $values a0] [dict get $values vocm] [dict get $values cmrr]
+} -result {ok ok ok -3.7e-3 1.0e-6 -9e-5}
 
 test budget-cmrr-orders {the CMRR term takes the larger end, either side} -body {
     set other [dict replace $gain offset {0.0070 0.0065 0.0058}]
-    dict get [terms [golden::size::budget $profile $constants $m1 $pair {lambda 6} $other $rh]] cmrr
-} -result 0.0007000000000000001
+    set turned [dict replace $refined cmrr_low 8.0e-6 cmrr_high -9.0e-5]
+    set found [golden::size::budget $profile $constants $m1 $pair {lambda 6} $other $rh $turned]
+    list [dict get [terms $found] cmrr] [dict get [terms $found paper] cmrr] \
+        [dict get $found terms cmrr low] [dict get $found terms cmrr high]
+} -result {-9e-5 0.0007000000000000001 8.0e-6 -9.0e-5}
 
-# Eq. 10 and the refined Eq. 11 over 18.78 um2, Eq. 13 refined to zero.
-# Eq. 15: 3.75e6 x 0.314971 / (6 x 7.5 uA / (30 fF + 6 x 1.344 fF)).
+# Eq. 10 and the paper's Eq. 11 over 18.78 um2 with the 2.2 V edge, and
+# Eq. 13; Eq. 15: 3.75e6 x 0.314971 / (6 x 7.5 uA / (30 fF + 6 x 1.344 fF)).
 test budget-pair-speed {offset, coupling, Ci and speed by hand} -body {
-    list [near [dict get $values offset] 1.84604e-3] [near [dict get $values cc] -1.84637e-3] \
-        [dict get $values ci] [near [dict get $values speed] 9.99088e-4]
-} -result {ok ok 0.0 ok}
+    list [near [dict get $values offset] 1.84604e-3] [dict get $values cc] [dict get $values ci] \
+        [expr {[dict get $paper cc] > 0}] [expr {[dict get $paper ci] > 0}] \
+        [near [dict get $values speed] 9.99088e-4]
+} -result {ok -6.8e-4 -4.0e-5 1 1 ok}
+
+test budget-refined-missing {refined terms without one of their figures fail} -body {
+    refusal {golden::size::budget $profile $constants $m1 $pair {lambda 6} $gain $rh [dict remove $refined ci]}
+} -result {GOLDEN SIZE}
+
+test budget-refined-garbled {a refined term that is not a number fails} -body {
+    refusal {golden::size::budget $profile $constants $m1 $pair {lambda 6} $gain $rh \
+        [dict replace $refined a0 -3.7e-3x]}
+} -result {GOLDEN SIZE}
 
 test budget-rh {the Rh term is given in both forms} -body {
     list [near [dict get $budget rh triangular] [dict get $rh triangular]] \
@@ -444,38 +471,37 @@ test budget-rh {the Rh term is given in both forms} -body {
 
 test budget-largest {the largest term is found in either order} -body {
     set first [dict get $budget largest]
-    set other [dict replace $gain a0max 40]
-    list $first [dict get [golden::size::budget $profile $constants $m1 $pair {lambda 6} $other $rh] largest]
+    set other [dict replace $refined a0 -0.02]
+    list $first [dict get [golden::size::budget $profile $constants $m1 $pair {lambda 6} $gain $rh $other] largest]
 } -result {offset a0}
 
 test budget-garbled {a servo offset that is not a number fails} -body {
     refusal {golden::size::budget $profile $constants $m1 $pair {lambda 6} \
-        [dict replace $gain offset {0.007 x 0.006}] $rh}
+        [dict replace $gain offset {0.007 x 0.006}] $rh $refined}
 } -result {GOLDEN SIZE}
 
-# With the held gate at vdd the Vo,cm term no longer depends on A0,max, so
-# the total is a constant plus 0.8 / A0,max, solved for 33 mV either side.
+# The total is a constant plus the finite-gain term's magnitude, solved
+# for 33 mV either side
 proc total_at {a0} {
-    global profile constants m1 pair gain rh
-    set other [dict replace $gain gate 3.3 a0max $a0]
-    return [golden::size::budget $profile $constants $m1 $pair {lambda 6} $other $rh]
+    global profile constants m1 pair gain rh refined
+    return [golden::size::budget $profile $constants $m1 $pair {lambda 6} $gain $rh [dict replace $refined a0 $a0]]
 }
-set base [dict get [total_at 150] total]
-set rest [expr {$base - 0.8 / 150}]
+set base [dict get [total_at -3.7e-3] total]
+set rest [expr {$base - 3.7e-3}]
 
 test allot-total-over {magnitudes just over 33 mV fail} -body {
-    set found [total_at [expr {0.8 / (0.033 + 1e-6 - $rest)}]]
+    set found [total_at [expr {-(0.033 + 1e-6 - $rest)}]]
     list [expr {[dict get $found total] > 0.033}] [dict get $found total_status]
 } -result {1 fail}
 
 test allot-total-under {magnitudes just under 33 mV pass} -body {
-    dict get [total_at [expr {0.8 / (0.033 - 1e-6 - $rest)}]] total_status
+    dict get [total_at [expr {-(0.033 - 1e-6 - $rest)}]] total_status
 } -result pass
 
 # The speed term grows linearly with Cg, solved for 10 mV either side
 proc positive_at {cg} {
-    global profile constants m1 pair gain rh
-    return [golden::size::budget $profile $constants $m1 $pair {lambda 6} [dict replace $gain cg $cg] $rh]
+    global profile constants m1 pair gain rh refined
+    return [golden::size::budget $profile $constants $m1 $pair {lambda 6} [dict replace $gain cg $cg] $rh $refined]
 }
 set slope [expr {3.75e6 * [dict get $m1 vov] / (6 * 7.5e-6)}]
 set positive [dict get [positive_at 30e-15] positive]

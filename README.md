@@ -44,40 +44,40 @@ The build and the tests need the tools below, all found on the PATH, and the sky
 | Command | What it does |
 |---|---|
 | `bin/golden constants PROFILE` | measures mu Cox, VT, Cox, eta, xi and Avt of the profile's devices and the M1 drive data (the gate that carries Ch V'imax, and mu Cox and VT of M1's device fitted at each drive point), and writes `build/NAME/constants.tcl` with the deck of each value |
-| `bin/golden size PROFILE` | sizes M1 (Eq. 1, with Eq. 2 beside it), checks its drive margin of 0.3 V over the OTA's lowest output at ss, 3.0 V, -40 C and 85 C, sizes lambda from C.5 to C.7 with A0,max and Cg measured on a draft netlist with Mg removed, checks the C.9 bound and the sink rule, sizes the input pair from the sigma floor and the offset-coupling trade, and Rh as the longest strip that meets Eq. 18 at the nine corner points, inside the window that Eq. 17 leaves there. It holds the draft and the final netlist to the margins of Section 4.3. It writes `build/NAME/sizes.tcl` with the equation behind each size and the bounds that the readers of the file check, `budget.md` and `budget.csv`, the ten-term error budget with its allotment, `margins.md`, and the channel's views as `bin/golden views` does. A failed check writes none of these and removes those of an earlier run |
+| `bin/golden size PROFILE` | sizes M1 (Eq. 1, with Eq. 2 beside it), checks its drive margin of 0.3 V over the OTA's lowest output at ss, 3.0 V, -40 C and 85 C, sizes lambda from C.5 to C.7 with A0,max and Cg measured on a draft netlist with Mg removed, checks the C.9 bound and the sink rule, sizes the input pair from the sigma floor and the offset-coupling trade, and Rh as the longest strip that meets Eq. 18 at the nine corner points, inside the window that Eq. 17 leaves there. It holds the draft and the final netlist to the margins of Section 4.3. It writes `build/NAME/sizes.tcl` with the equation behind each size and the bounds that the readers of the file check, `budget.md` and `budget.csv`, the ten-term error budget with its allotment (seven terms in refined forms measured on the sized netlist by `golden/decks/budget.spice`, the paper's form of each beside it), `margins.md`, and the channel's views as `bin/golden views` does. A failed check writes none of these and removes those of an earlier run |
 | `bin/golden gain PROFILE` | measures A0,max (the 10 Hz gain from the input to `gate` with Mg removed, at a gate held 1 V below vdd), Cg at `gate` with and without the poly edge capacitance, and the OTA's sink current at the full-slope gate voltage, at the nine corner points, and writes `build/NAME/gain.tcl` (`make gain`). The size command runs the same measurement on its draft netlist |
 | `bin/golden views SIZES FOLDER NAME` | fills the drawing `xschem/channel.sch` with the sizes of a sizes file and writes `FOLDER/NAME.sch`, the symbol `NAME.sym` and the xschem netlist `NAME.spice`. A device of the drawing with no size, a size with no device in the drawing, a size that is not a number, or a sizes file that breaks a rule of Section 4.3 fails, and nothing is written |
 | `bin/golden bench TESTBENCH DECK` | netlists a testbench drawing with xschem into a sign-off deck: the drawing's first text is the title line, and the subcircuits of the cells that it places are left out, since `signoff` supplies the netlist under test |
 | `bin/golden yaml PROFILE` | writes the CACE description `build/NAME/NAME.yaml` from the profile and the specification, and checks its limits against the specification's rows (`make yaml`) |
 | `bin/golden datasheet -cace CACE -extracted NETLIST PROFILE` | runs CACE with that description on the extracted netlist and writes `docs/datasheet/` (`make datasheet`, Section 6) |
 | `bin/golden agree FIGURES VALUES` | compares the datasheet's figure table with a sign-off report's `values.csv`, within 2 % (`make agree`) |
-| `bin/golden invariants PROFILE` | runs the isolating benches of `invariants/` on the sized channel's netlist and compares each with its budget term (`make invariants`, Section 4.1) |
+| `bin/golden invariants PROFILE` | runs the isolating benches of `invariants/` on the sized channel's netlist and compares each with its budget term (`make invariants`, Section 4.1); `-resolution` also runs them at tight tolerances and writes `invariants/resolution.csv` |
 | `bin/golden --help` | prints the usage |
 
 A profile that is missing a key, has an unknown key, a value that is not a number or a value out of range is refused with its file, line and key, and nothing is written. A supply above the 5.0 V rating of the channel's devices (g5v0d10v5 and 05v0_nvt) and a slope_max below the largest slope of the profile's own CR-RC2 pulse, 0.852 (input_max - baseline) / (peaking_time / 2), are out of range. Each ngspice run has its own folder under `build/NAME/constants/` and one thread, and a failed run, a figure that did not print or an unparsed line stops the tool with the deck's name. Every kind of constant is compared at one point with a hand calculation or a second simulation, and a comparison outside its band (a ratio of 0.7 to 1.4, or 0.95 to 1.05 for the M1 drive current) stops the tool unless it stands in `golden/misses`. The gain command compares its AC gain with a DC secant between two held gate voltages (0.95 to 1.05), its Cg with the one given by the gain's pole and the resistance at `gate`, and its sink current with the tail current that the mirror ratio gives (0.7 to 1.4 each). The size command reports the gain command's three comparisons for its draft netlist, and compares the lowest output found by its gate sweep with an operating point at that gate, and the pull-up built from its measured strip resistance with the resistance at `gate` (0.95 to 1.05 each). It stops with an error when A0,max reaches the C.9 bound, and fails when the sink rule, the drive margin or the budget's allotment is missed.
 
 ### 4.1 Invariants
 
-The budget gives each error term of the paper's Section 2.2 for the condition of the bench that isolates it, and `make invariants` holds each term to that bench, so that a factor of 2 or a wrong sign in the sizing code fails. The benches in `invariants/` run on the sized channel's netlist at tt, 27 C, in parallel, one thread and one folder each under `build/NAME/invariants/`. Stand-ins (ideal sources on `gate` or `sense`, a 0 V source across Rh, an ideal-gain amplifier, an ideal servo) are written into the bench decks or into copies of the netlist in that folder, never into the block.
+The budget gives each error term of the paper's Section 2.2 for the condition of the bench that isolates it, and `make invariants` holds each term to that bench, so that a factor of 2 or a wrong sign in the sizing code fails. The benches in `invariants/` run on the sized channel's netlist at tt, 27 C, in parallel, one thread and one folder each under `build/NAME/invariants/`. Stand-ins (ideal sources on `gate` or `sense`, a 0 V source across Rh, an ideal-gain amplifier, an ideal servo, the hold-side input device taken out of the turn-off bench) are written into the bench decks or into copies of the netlist in that folder, never into the block.
 
 | Term | Bench figure |
 |---|---|
-| Cgd and channel charge (Eqs. 3, 5), one turn-off charge | M1's gate stepped from the Eq. 1 gate to vdd in 1 ps as the hold node, charged at about V'imax with Rh shorted, crosses input_min and input_max: the value at 0 V of the line through the two steps |
+| Cgd and channel charge (Eqs. 3, 5), one turn-off charge | M1's gate stepped from the Eq. 1 gate to vdd in 0.1 ps as the hold node, charged at about V'imax with Rh shorted and the hold-side input device taken out, crosses input_min and input_max: the value at 0 V of the line through the two steps |
 | drain capacitance (Eq. 6) | the same line's slope, taken to input_max |
 | finite gain A0 (Eq. 9) | the held error at a slow CR-RC2 peak (20 times the profile's peaking time) at the middle level, with the OTA replaced by an ideal amplifier of gain A0,max and output reference vdd |
 | output reference Vo,cm (Eq. 9) | the channel's held error at that peak less the ideal amplifier's |
 | offset (Eqs. 9, 10) | the spread of the pair's offset in 40 channels of one fixed-seed mismatch run, with the stages after the pair ideal and a servo holding the two drain currents equal |
 | CMRR (Eq. 9), at input_min and input_max | the channel's less the ideal amplifier's held error at that level, less the same at the middle level |
-| input coupling Cc (Eqs. 11, 12) | the hold node's step when the input falls to the baseline in one step, 2 us after a slow peak at input_max |
+| input coupling Cc (Eqs. 11, 12) | the hold node's step when the input, held at its peak after a slow peak at input_max, falls to the baseline in one step 2 us later |
 | input capacitance Ci (Eq. 13) | the part of that step that grows from the middle level to input_max, taken to input_max |
 | finite speed (Eq. 15) | the held error of a triangular peak at V'imax to input_max with a 1 ps fall and Rh shorted, less the static error, the turn-off step and the edge step at input_max |
 | M1 drive (Eq. 1), at tt 27 C and at ss, 3.0 V, -40 C and 85 C | M1's current with its gate at the Eq. 1 gate of the point and its drain at input_max, against Ch V'imax |
 
-A term passes when the bench figure has the budget's sign and lies between 0.7 and 1.4 times it. A failure prints `invariant failed: TERM budget X bench Y` and the command exits 1. A term that the budget's form does not bring into that band stands in `invariants/misses` with both figures and the reason; it is printed as a listed miss and does not fail the command, while a listed miss whose figures move by more than 2 % (or 2 uV), or that passes, fails it until the list is written again. The M1-drive comparison may not be listed. Each run writes `build/NAME/invariants/invariants.csv`. `tests/invariants.test` compares each kind of bench figure with a hand calculation on the built channel, and the electron_mobility fault of the specification, a patch that takes the mobility of Eq. 2 and the Eq. 1 gate from the nfet constants, must make `make invariants` print `invariant failed`.
+A term passes when the bench figure has the budget's sign and lies between 0.7 and 1.4 times it. A failure prints `invariant failed: TERM budget X bench Y` and the command exits 1. Every bench figure must also stand at least five times above its resolution, the difference between the figure at the default tolerances and at reltol 1e-4 with half the time step (or its last printed digit where that is larger), which `bin/golden invariants -resolution` measures once and writes to `invariants/resolution.csv`. A term that the budget's form does not bring into that band stands in `invariants/misses` with both figures and the reason; it is printed as a listed miss and does not fail the command, while a listed miss whose figures move by more than 2 % (or 2 uV), or that passes, fails it until the list is written again. The M1-drive comparison may not be listed. Each run writes `build/NAME/invariants/invariants.csv`. `tests/invariants.test` compares each kind of bench figure with a hand calculation on the built channel, and the electron_mobility fault of the specification, a patch that takes the mobility of Eq. 2 and the Eq. 1 gate from the nfet constants, must make `make invariants` print `invariant failed`. Three deliberate test bugs in `tests/cases/planted/` (the refined turn-off term doubled, the Cc term's sign turned and the finite-gain term halved) are applied together to a copy by the same test, and `make invariants` there must print `invariant failed` for exactly those three terms while every other budget row stays as it was. `tests/terms.test` compares each measured input of the refined terms (M1's turn-off charge and its two shares, the slow-peak current and gate, the pair's source step and gate charge) with a hand calculation or a second simulation of the device alone.
 
 ### 4.2 Derivation notes
 
-`notes/derivation.md` rederives the paper's Eq. 16 and Appendices A, B and C, and the Section 2.2 equations that the sizing uses. Each step states its assumption, and each approximation is given as a limit or as the leading term of a series. `notes/derivation.py` checks each step in sympy and stops at the first that fails, naming it (`make notes`, 3.4 s on two cores on 2026-12-23). Where the paper's printed text or its references depart from the derivation, the notes give both forms, and the sizing code follows the notes. The one place where that changes a figure is Eq. 17, which the sizing reports as Rh >= 1 / (omega_a Ch) in place of the printed 4 / (omega_a Ch). `bin/golden size` writes the inputs and results of its equations to `build/NAME/equations.txt`. `notes/derivation.py --values` evaluates the notes' forms at those inputs, and `tests/derivation.test` holds every result within 1e-9 relative of them. The same test applies three deliberate mutations of the notes' forms (`tests/cases/derivation/`) to a copy of the script and requires each to fail at its step.
+`notes/derivation.md` rederives the paper's Eq. 16 and Appendices A, B and C, and the Section 2.2 equations that the sizing uses. Each step states its assumption, and each approximation is given as a limit or as the leading term of a series. `notes/derivation.py` checks each step in sympy and stops at the first that fails, naming it (`make notes`, 3.4 s on two cores on 2026-12-23). Where the paper's printed text or its references depart from the derivation, the notes give both forms, and the sizing code follows the notes. The one place where that changes a figure is Eq. 17, which the sizing reports as Rh >= 1 / (omega_a Ch) in place of the printed 4 / (omega_a Ch). `bin/golden size` writes the inputs and results of its equations to `build/NAME/equations.txt`. `notes/derivation.py --values` evaluates the notes' forms at those inputs, and `tests/derivation.test` holds every result within 1e-9 relative of them. The same test applies four deliberate mutations of the notes' forms (`tests/cases/derivation/`) to a copy of the script and requires each to fail at its step. Section 5 of the notes derives the refined forms of the budget's static terms, and Section 7 lists the fourteen places where the paper's text departs from the derivation.
 
 ### 4.3 Margins and drawn rules
 
@@ -155,7 +155,7 @@ The table below gives the folders.
 | xschem/ | the channel drawing, the filled schematic and symbol, the testbench drawings and `xschemrc` |
 | layout/ | Magic Tcl layout generator and its device list, the matched groups and their rule script, the coupling and supply checks, and the floorplan's picture script |
 | benches/ | sign-off decks (netlisted from the testbench drawings) and the edge bench |
-| invariants/ | the isolating benches of the budget terms and the listed misses |
+| invariants/ | the isolating benches of the budget terms, their resolution and the listed misses |
 | notes/ | derivation notes and their sympy checks |
 | signoff/ | configuration, locked limits copy, pending list |
 | tests/ | tcltest suites, `cases/` written here, `fixtures/` taken from elsewhere, `faults/` patches |

@@ -227,55 +227,59 @@ No point misses a binding row, none reaches the linearity stretch row, and at no
 
 ## 9 Error budget
 
-The sizing writes the ten error terms of the paper's Section 2.2 to `build/spectroscopy/budget.md` and `budget.csv`, each signed and estimated at tt, 27 C for the condition of its isolating bench. The table below is that of the `make` run of this note.
+The sizing writes the ten error terms of the paper's Section 2.2 to `build/spectroscopy/budget.md` and `budget.csv`, each signed and estimated at tt, 27 C for the condition of its isolating bench. Seven of them take the refined forms of the derivation notes (Section 5), measured by one ngspice deck on the sized netlist (`golden/decks/budget.spice`, about 15 s on one core), and each keeps the paper's form beside it. The table below is that of the `make` run of 2026-12-24.
 
-| Term | Equation | Isolating bench | Estimate (mV) |
-|---|---|---|---|
-| Cgd coupling of M1 | 3 | triangular peak at V'imax | +0.649 |
-| channel charge of M1 | 5 | triangular peak at V'imax | +0.130 |
-| drain capacitance of M1 | 6 | triangular peak at V'imax, Vhp at input_max | -1.785 |
-| finite gain A0 | 9 | slow peak | -5.429 |
-| output reference Vo,cm | 9 | slow peak | +0.009 |
-| offset | 10 | Monte Carlo of the OTA, 40 samples | ±1.775 |
-| CMRR | 9 | slow peaks at input_min and input_max | -0.216 |
-| input coupling Cc | 11 | falling input edge after a held peak | -1.775 |
-| input capacitance Ci | 13 | slow peak at input_max | 0 |
-| finite OTA speed | 15 | triangular peak at V'imax | +0.862 |
+| Term | Equation | Isolating bench | Estimate (mV) | Paper's form (mV) |
+|---|---|---|---|---|
+| Cgd coupling of M1 | 3 | triangular peak at V'imax | +0.202 | +0.649 |
+| channel charge of M1 | 5 | triangular peak at V'imax | +0.082 | +0.130 |
+| drain capacitance of M1 | 6 | triangular peak at V'imax, Vhp at input_max | +0.005 | -1.785 |
+| finite gain A0 | 9 | slow peak | -3.774 | -5.429 |
+| output reference Vo,cm | 9 | slow peak | +0.001 | +0.009 |
+| offset | 10 | Monte Carlo of the OTA, 40 samples | ±1.775 | ±1.775 |
+| CMRR | 9 | slow peaks at input_min and input_max | -0.093 | -0.216 |
+| input coupling Cc | 11 | falling input edge after a held peak | -0.680 | +28.016 |
+| input capacitance Ci | 13 | slow peak at input_max | -0.044 | +27.973 |
+| finite OTA speed | 15 | triangular peak at V'imax | +0.862 | +0.862 |
 
-The M1 terms take the gate step from the Eq. 1 gate (2.158 V) to vdd, Vhp = 2.5 V and xi at that drain. The first term of Eq. 9, (Vgp - Vo,cm) / A0, is split at vdd, where the pull-up leaves `gate` when the OTA's output current is zero. The finite-gain part is -VT / A0,max (the gate must fall from vdd by about M1's threshold before M1 conducts), and the output-reference part is (vdd - Vo,cm) / A0,max, with Vo,cm = 3.299 V taken from the input offset that the servo of Section 4.1 needs to hold `gate` 1 V below vdd. With the native MS of Section 8 the OTA's output reference sits within 2 mV of vdd, so this part is +0.009 mV, against -0.123 mV before. The CMRR term is the change of that offset from the 1.5 V input to input_min (-0.22 mV) and to input_max (+0.06 mV). The Cc term is the refined coupling of Section 5, and the Ci term is zero because the hold-side device stays saturated at input_max (Section 8.2), so its gate charge moves only with the common-source step that the Cc term counts. The paper's forms of Eqs. 11 and 13 give 28 mV each. The speed term is V'imax times the time that the mirror's full-slope current, lambda Ch V'imax on Cg + lambda Cox W L (1/3 + eta), takes to raise `gate` by M1's overdrive, and it is taken as positive because M1 keeps charging Ch until it is off. The paper prints Eq. 15 with a minus sign. The derivation notes (Section 6) leave the sign open, because the speed invariant's -85.2 mV on a triangular peak has the size of neither form (Section 9.1).
+The deck measures these inputs.
 
-The Rh term is -29.16 mV in the triangular limiting case and -0.13 mV for the profile's peak, and the M1 drive holds M1 at the Eq. 1 gate of 2.1576 V for 7.5 uA at tt, 27 C. At the two ss drive points the Eq. 1 gate takes VT and the change of mu Cox from M1's device fitted there: 1.7072 V at 3.0 V, -40 C (VT 0.986 V) and 1.8725 V at 3.0 V, 85 C (VT 0.748 V), against the 1.6814 V and 1.8381 V that the drive sweep finds for 7.5 uA. The allotment counts the offset at 3 sigma, the CMRR term at its larger end and the Rh term for the profile's peak. The magnitudes come to 16.31 mV of the 33 mV allotted, and the positive terms at the peak to 7.03 mV of the 10 mV allotted (DR-9). The largest term is the finite gain (5.4 mV), ahead of the offset at 3 sigma (5.3 mV).
+- **Turn-off charge.** M1 alone, its drain held at input_min and then at input_max, has its gate stepped in 0.1 ps from the Eq. 1 gate (2.158 V) to vdd while the charge into its drain is integrated. Two operating points give the drain's terminal charge in both states, which is the channel's share under the model's charge partition (1.65e-16 C), and the rest is the overlap's (4.06e-16 C at input_min). Over Ch the steps are 0.2853 mV at input_min and 0.2895 mV at input_max. The Cgd and channel terms are the two parts' values at 0 V of the line through the levels, and the drain term is the line's rise to input_max. The drain junction's charge does not change at a fixed drain, so it is not part of the step.
+- **Slow peak.** At a slow CR-RC2 peak the loop holds M1 at the current Ch sqrt(kappa / (A gm/Id)), 2.98 nA at the middle level for the channel's own gain of 140.5. An operating point of the channel with that current drawn from the hold node sets the gate and the channel's held error, and one at the current for A0,max gives the ideal-gain loop's gate (2.733 V). The finite-gain term is -(vdd - 2.733 V) / 150.1. The Vo,cm and CMRR terms are the channel's error less the ideal loop's at each level, the middle level's difference being Vo,cm.
+- **Falling edge.** A second copy of the channel holds its sense node at the first's with its input at the baseline, so that the hold-side input device carries the whole tail. That device alone is moved from the first state to the second, its source falling 43.4 mV and its drain 87.4 mV at input_max, and its gate takes 1.60e-15 C from the hold node. M1, whose gate rises from the slow peak's gate to vdd, gives back 0.24e-15 C. The Cc term is the sum over Ch at input_max, and the Ci term is its change from the middle level to input_max, taken to input_max as Eq. 13 scales.
+
+The speed term is V'imax times the time that the mirror's full-slope current, lambda Ch V'imax on Cg + lambda Cox W L (1/3 + eta), takes to raise `gate` by M1's overdrive, and it is taken as positive because M1 keeps charging Ch until it is off. The paper prints Eq. 15 with a minus sign. The derivation notes (Section 7) leave the sign open, because the speed invariant's -85.2 mV on a triangular peak has the size of neither form (Section 9.1).
+
+The Rh term is -29.16 mV in the triangular limiting case and -0.13 mV for the profile's peak, and the M1 drive holds M1 at the Eq. 1 gate of 2.1576 V for 7.5 uA at tt, 27 C. At the two ss drive points the Eq. 1 gate takes VT and the change of mu Cox from M1's device fitted there: 1.7072 V at 3.0 V, -40 C (VT 0.986 V) and 1.8725 V at 3.0 V, 85 C (VT 0.748 V), against the 1.6814 V and 1.8381 V that the drive sweep finds for 7.5 uA. The allotment counts the offset at 3 sigma, the CMRR term at its larger end and the Rh term for the profile's peak. The magnitudes come to 11.20 mV of the 33 mV allotted, and the positive terms at the peak to 6.49 mV of the 10 mV allotted (DR-9), against 16.31 mV and 7.03 mV with the paper's forms. The largest term is the offset at 3 sigma (5.3 mV), ahead of the finite gain (3.8 mV).
 
 ### 9.1 Invariants
 
-`make invariants` ran on this design on 2026-12-23 (`bin/golden invariants profiles/spectroscopy.profile`, eight benches at tt, 27 C, under ten seconds on eight cores). The table gives each term, the budget's estimate, the isolating bench's figure and their ratio. The offset and the three M1-drive points pass the band of 0.7 to 1.4; the other nine stand as listed misses in `invariants/misses`, with the reasons in short below. The turn-off bench now reads its step 1 ns after the gate's edge rather than 100 ns: the wider tail of Section 8 holds more charge at the pair's common source, which lags the ramp and relaxes over tens of nanoseconds after M1 turns off, and it reaches the hold node through the hold-side Cgs (+0.07 mV at input_max within 100 ns), a coupling that is not the turn-off charge.
+`make invariants` ran on this design on 2026-12-24 (`bin/golden invariants -resolution profiles/spectroscopy.profile`, eight benches at tt, 27 C and the same eight at the tight setting, 6.5 s on eight cores). The table gives each term, the budget's estimate, the isolating bench's figure, their ratio and the bench figure's resolution. Every term but two passes the band of 0.7 to 1.4; Vo,cm and the finite speed stand as listed misses in `invariants/misses`.
 
-| Term | Budget (mV) | Bench (mV) | Ratio | State |
-|---|---|---|---|---|
-| Cgd and channel charge, one turn-off charge | +0.779 | +0.315 | 0.40 | listed miss |
-| drain capacitance | -1.785 | -0.014 | 0.008 | listed miss |
-| finite gain A0 | -5.429 | -3.704 | 0.68 | listed miss |
-| output reference Vo,cm | +0.009 | -0.002 | -0.20 | listed miss |
-| offset (sigma of 40 samples) | 1.775 | 1.551 | 0.87 | pass |
-| CMRR at input_min | -0.216 | -0.091 | 0.42 | listed miss |
-| CMRR at input_max | +0.059 | +0.008 | 0.14 | listed miss |
-| input coupling Cc | -1.775 | -0.669 | 0.38 | listed miss |
-| input capacitance Ci | 0 | +0.078 | none | listed miss |
-| finite OTA speed | +0.862 | -85.23 | -99 | listed miss |
-| M1 drive, tt, 27 C | 7.5 uA | 8.32 uA | 1.11 | pass |
-| M1 drive, ss, 3.0 V, -40 C | 7.5 uA | 6.37 uA | 0.85 | pass |
-| M1 drive, ss, 3.0 V, 85 C | 7.5 uA | 6.28 uA | 0.84 | pass |
+| Term | Budget (mV) | Bench (mV) | Ratio | Resolution (mV) | State |
+|---|---|---|---|---|---|
+| Cgd and channel charge, one turn-off charge | +0.2843 | +0.2844 | 1.00 | 0.0002 | pass |
+| drain capacitance | +0.0052 | +0.0038 | 0.73 | 0.0001 | pass |
+| finite gain A0 | -3.774 | -3.704 | 0.98 | 0.00002 | pass |
+| output reference Vo,cm | +0.0010 | -0.0018 | -1.74 | 0.00001 | listed miss |
+| offset (sigma of 40 samples) | 1.775 | 1.551 | 0.87 | 0.00001 | pass |
+| CMRR at input_min | -0.0927 | -0.0911 | 0.98 | 0.00001 | pass |
+| CMRR at input_max | +0.0084 | +0.0083 | 0.98 | 0.00001 | pass |
+| input coupling Cc | -0.680 | -0.690 | 1.01 | 0.0017 | pass |
+| input capacitance Ci | -0.044 | -0.052 | 1.19 | 0.0021 | pass |
+| finite OTA speed | +0.862 | -85.20 | -99 | 0.0034 | listed miss |
+| M1 drive, tt, 27 C | 7.5 uA | 8.32 uA | 1.11 | 0.00001 uA | pass |
+| M1 drive, ss, 3.0 V, -40 C | 7.5 uA | 6.37 uA | 0.85 | 0.00001 uA | pass |
+| M1 drive, ss, 3.0 V, 85 C | 7.5 uA | 6.28 uA | 0.84 | 0.00001 uA | pass |
 
-- The turn-off charge is the paper's Cox W L (1/3 + eta) on the gate step and a third of the channel charge. M1 turns off from saturation, where the model gives the drain the overlap and 40 % of the channel charge (xpart 0). That hand figure, 0.30 mV, is the bench's step at input_max.
-- Eq. 6 is the paper's upper limit. The drain junction of the model does not follow the channel, and the turn-off step moves by -0.006 mV per volt of held level.
-- At the slow peak the gate sits at 2.744 V, 0.556 V below vdd, not VT below it, because M1 still carries the current that the peak's curvature asks for.
-- The Vo,cm term and its bench figure are both under 10 uV, below the slow-peak bench's resolution, and no ratio can be judged until the bench enlarges the term. Before Section 8's native MS the term was -0.123 mV and passed.
-- The CMRR terms come from the servo's offsets at a 2.300 V gate. The slow peaks hold the gate between 2.71 V and 2.80 V. The offset's change with level at those gates has not yet been measured on its own.
-- The falling edge steps the pair's common source by 36.3 mV, not the 70 mV of the square-law Vgs(I) - Vgs(I/2). That step through the hold-side Cgs gives 0.92 mV, 1.37 times the bench's 0.67 mV; before Section 8 the same hand figure was within 3 % of the bench (1.00 mV against 0.97 mV). The gap is not explained apart yet, and `tests/invariants.test` holds it as a listed miss.
-- The refined Ci term is zero, which no ratio reaches. The paper's Eq. 13 gives 28 mV.
-- The current-mirror compensation makes the loop follow a ramp at V'imax 91 mV behind the input, a velocity error of about lambda Ch V'imax / gm of the pair (the hand figure in `tests/invariants.test` is within 25 %). Neither the budget's +0.862 mV nor the paper's Eq. 15 has that size or sign. This error falls at the limiting triangular peak. On the profile's CR-RC2 peak the slope is zero at the peak.
+The resolution is the difference between a bench's figure at the default tolerances and at reltol 1e-4 with half the time step, or the last printed digit where that is larger (`invariants/resolution.csv`). Every bench figure stands at least 24 times above its resolution (Ci, 52 uV against 2.1 uV), so no term needs a stand-in that enlarges it, and `make invariants` fails a figure that falls under five times its resolution.
 
-The derivation notes are to give the refined forms, and the budget's allotment will follow them.
+Two benches were changed so that each isolates its term.
+
+- The turn-off bench takes out the hold-side input device. Its source lags the ramp and relaxes after M1 turns off, reaching the hold node through its Cgs within the 1 ns read. With the device in place the step read 10 ns after the edge was 0.076 mV larger at input_min than at 1 ns, and the level dependence of that relaxation turned the drain-capacitance figure from +0.003 mV to -0.014 mV. Without it the step moves by 0.3 uV from 1 ns to 10 ns. The gate now steps in 0.1 ps, because a 1 ps step adds the charge that M1 conducts while it turns off (0.7 uV at input_min).
+- The slow and ideal-gain benches hold the input at its peak until the falling edge. An input left to decay for the 2 us before the edge fell 17 mV below the held value at input_max and turned part of the tail to the hold side before the edge, so the edge term shrank with the level and the Ci figure (+0.078 mV) measured that decay.
+
+The Vo,cm term is the difference of two held errors of about -3.70 mV at the middle level, the channel's and the ideal-gain loop's, each at its own slow-peak current. The slow-peak form leaves the loop's second-order terms out and puts both errors about 80 uV beyond the benches', and the 2.8 uV that the two estimates do not share is larger than the term. The finite-speed term is the loop's lag on a ramp, which the next part of the budget derives.
 
 ## 10 Results
 
