@@ -44,7 +44,7 @@ The build and the tests need the tools below, all found on the PATH, and the sky
 | Command | What it does |
 |---|---|
 | `bin/golden constants PROFILE` | measures mu Cox, VT, Cox, eta, xi and Avt of the profile's devices and the M1 drive data (the gate that carries Ch V'imax, and mu Cox and VT of M1's device fitted at each drive point), and writes `build/NAME/constants.tcl` with the deck of each value |
-| `bin/golden size PROFILE` | sizes M1 (Eq. 1, with Eq. 2 beside it), checks its drive margin of 0.3 V over the OTA's lowest output at ss, 3.0 V, -40 C and 85 C, sizes lambda from C.5 to C.7 with A0,max and Cg measured on a draft netlist with Mg removed, checks the C.9 bound and the sink rule, sizes the input pair from the sigma floor and the offset-coupling trade, and Rh as the longest strip that meets Eq. 18 at the nine corner points, inside the window that Eq. 17 leaves there. It holds the draft and the final netlist to the margins of Section 4.3. It writes `build/NAME/sizes.tcl` with the equation behind each size and the bounds that the readers of the file check, `budget.md` and `budget.csv`, the ten-term error budget with its allotment (seven terms in refined forms measured on the sized netlist by `golden/decks/budget.spice`, the paper's form of each beside it), `margins.md`, and the channel's views as `bin/golden views` does. A failed check writes none of these and removes those of an earlier run |
+| `bin/golden size PROFILE` | sizes M1 (Eq. 1, with Eq. 2 beside it), checks its drive margin of 0.3 V over the OTA's lowest output at ss, 3.0 V, -40 C and 85 C, sizes lambda from C.5 to C.7 with A0,max and Cg measured on a draft netlist with Mg removed, checks the C.9 bound and the sink rule, sizes the input pair from the sigma floor and the offset-coupling trade, and Rh as the longest strip that meets Eq. 18 at the nine corner points, inside the window that Eq. 17 leaves there. It holds the draft and the final netlist to the margins of Section 4.3. It writes `build/NAME/sizes.tcl` with the equation behind each size and the bounds that the readers of the file check, `budget.md` and `budget.csv`, the ten-term error budget with its allotment (eight of the ten terms in refined forms measured on the sized netlist by `golden/decks/budget.spice`, the paper's form of each beside it), `margins.md`, and the channel's views as `bin/golden views` does. A failed check writes none of these and removes those of an earlier run |
 | `bin/golden gain PROFILE` | measures A0,max (the 10 Hz gain from the input to `gate` with Mg removed, at a gate held 1 V below vdd), Cg at `gate` with and without the poly edge capacitance, and the OTA's sink current at the full-slope gate voltage, at the nine corner points, and writes `build/NAME/gain.tcl` (`make gain`). The size command runs the same measurement on its draft netlist |
 | `bin/golden views SIZES FOLDER NAME` | fills the drawing `xschem/channel.sch` with the sizes of a sizes file and writes `FOLDER/NAME.sch`, the symbol `NAME.sym` and the xschem netlist `NAME.spice`. A device of the drawing with no size, a size with no device in the drawing, a size that is not a number, or a sizes file that breaks a rule of Section 4.3 fails, and nothing is written |
 | `bin/golden bench TESTBENCH DECK` | netlists a testbench drawing with xschem into a sign-off deck: the drawing's first text is the title line, and the subcircuits of the cells that it places are left out, since `signoff` supplies the netlist under test |

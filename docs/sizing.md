@@ -227,7 +227,7 @@ No point misses a binding row, none reaches the linearity stretch row, and at no
 
 ## 9 Error budget
 
-The sizing writes the ten error terms of the paper's Section 2.2 to `build/spectroscopy/budget.md` and `budget.csv`, each signed and estimated at tt, 27 C for the condition of its isolating bench. Seven of them take the refined forms of the derivation notes (Section 5), measured by one ngspice deck on the sized netlist (`golden/decks/budget.spice`, about 15 s on one core), and each keeps the paper's form beside it. The table below is that of the `make` run of 2026-12-24.
+The sizing writes the ten error terms of the paper's Section 2.2 to `build/spectroscopy/budget.md` and `budget.csv`, each signed and estimated at tt, 27 C for the condition of its isolating bench. Eight of them, all but the offset and the finite speed, take the refined forms of the derivation notes (Section 5), measured by one ngspice deck on the sized netlist (`golden/decks/budget.spice`, about 15 s on one core), and each keeps the paper's form beside it. The table below is that of the `make` run of 2026-12-24.
 
 | Term | Equation | Isolating bench | Estimate (mV) | Paper's form (mV) |
 |---|---|---|---|---|

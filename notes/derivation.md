@@ -1,6 +1,6 @@
 # Derivation notes
 
-These notes rederive the stability analysis of Analog CMOS peak detect and hold circuits, Part 1 (Section 2.3 and Appendices A, B and C), the error equations of its Section 2.2 that the sizing code uses, and the refined forms of six static error terms that the budget takes in their place. Each step names its assumption and gives each approximation as a limit or as the leading term of a series. `notes/derivation.py` checks every step in sympy, one function for each step, in the order below. It stops at the first step that fails and names it. The forms stated here are the script's `CLAIMED` table.
+These notes rederive the stability analysis of Analog CMOS peak detect and hold circuits, Part 1 (Section 2.3 and Appendices A, B and C), the error equations of its Section 2.2 that the sizing code uses, and the refined forms of the static error terms that the budget takes in their place. Each step names its assumption and gives each approximation as a limit or as the leading term of a series. `notes/derivation.py` checks every step in sympy, one function for each step, in the order below. It stops at the first step that fails and names it. The forms stated here are the script's `CLAIMED` table.
 
 Where the paper's text cites an equation that the derivation does not support, or prints an expression that the derivation does not reproduce, the note gives both forms. The last section lists these places, and the derivation decides. The sizing code (`golden/size.tcl`) follows the notes, and a comment marks each line where it departs from the paper.
 
