@@ -102,22 +102,36 @@ proc golden::invariants::text_of {path what} {
     return $text
 }
 
-# Rows of budget.csv: term -> value in SI units
-proc golden::invariants::read_budget {path} {
-    set text [text_of $path "the budget"]
-    set rows {}
+# Lines of a CSV file after its header, each with its line number.
+# Blank lines and comments are skipped; the first other line must be
+# the header.
+proc golden::invariants::rows {path what header} {
+    set text [text_of $path "the $what"]
+    set found {}
     set number 0
-    set header 0
+    set seen 0
     foreach line [split $text \n] {
         incr number
         if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
-        if {!$header} {
-            if {$line ne "term,equation,bench,value_V,paper_V,note"} {
-                refuse "$path:$number: the header is not term,equation,bench,value_V,paper_V,note"
+        if {!$seen} {
+            if {$line ne $header} {
+                refuse "$path:$number: the header is not $header"
             }
-            set header 1
+            set seen 1
             continue
         }
+        lappend found $number $line
+    }
+    if {!$seen} {
+        refuse "$path holds no $what"
+    }
+    return $found
+}
+
+# Rows of budget.csv: term -> value in SI units
+proc golden::invariants::read_budget {path} {
+    set rows {}
+    foreach {number line} [rows $path budget "term,equation,bench,value_V,paper_V,note"] {
         # term,equation,"bench",value,paper,"note"
         if {![regexp {^([A-Za-z0-9_]+),([^,]*),"([^"]*)",([^,]*),([^,]*),"[^"]*"$} $line -> term equation bench value paper]} {
             refuse "$path:$number: unparsed line '$line'"
@@ -132,9 +146,6 @@ proc golden::invariants::read_budget {path} {
             refuse "$path:$number: $term is given twice"
         }
         dict set rows $term $parsed
-    }
-    if {!$header} {
-        refuse "$path holds no budget"
     }
     return $rows
 }
@@ -275,11 +286,10 @@ proc golden::invariants::standin {text patterns} {
 
 # Subcircuit name of a netlist, which must hold exactly one
 proc golden::invariants::cell {text} {
-    set names [regexp -all -inline -line -nocase {^\s*\.subckt\s+(\S+)} $text]
-    if {[llength $names] != 2} {
-        refuse "the netlist holds [expr {[llength $names] / 2}] subcircuits, one expected"
+    if {[catch {golden::netlist::cell $text} name]} {
+        refuse $name
     }
-    return [lindex $names 1]
+    return $name
 }
 
 # ------------------------------------------------------------------
@@ -621,20 +631,8 @@ proc golden::invariants::write_report {comparisons info path} {
 
 # invariants/resolution.csv: term -> resolution, in the figure's unit
 proc golden::invariants::read_resolution {path} {
-    set text [text_of $path "the resolution file"]
     set found {}
-    set number 0
-    set header 0
-    foreach line [split $text \n] {
-        incr number
-        if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
-        if {!$header} {
-            if {$line ne "term,bench,tight,resolution,unit"} {
-                refuse "$path:$number: the header is not term,bench,tight,resolution,unit"
-            }
-            set header 1
-            continue
-        }
+    foreach {number line} [rows $path "resolution file" "term,bench,tight,resolution,unit"] {
         set fields [split $line ,]
         if {[llength $fields] != 5} {
             refuse "$path:$number: unparsed line '$line'"
@@ -652,9 +650,6 @@ proc golden::invariants::read_resolution {path} {
             refuse "$path:$number: $term is given twice"
         }
         dict set found $term $resolution
-    }
-    if {!$header} {
-        refuse "$path holds no resolution"
     }
     return $found
 }

@@ -30,6 +30,15 @@ proc golden::netlist::refuse {message} {
 # Lines
 # ------------------------------------------------------------------
 
+# Subcircuit name of a netlist, which must hold exactly one
+proc golden::netlist::cell {text} {
+    set names [regexp -all -inline -line -nocase {^\s*\.subckt\s+(\S+)} $text]
+    if {[llength $names] != 2} {
+        refuse "the netlist holds [expr {[llength $names] / 2}] subcircuits, one expected"
+    }
+    return [lindex $names 1]
+}
+
 # Joins continuation lines, so that every element is one line. A comment
 # line between an element and its continuation is kept apart, as ngspice
 # reads it.

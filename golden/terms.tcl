@@ -197,11 +197,9 @@ proc golden::terms::run {profile netlist_path folder a0max vgate point} {
     set channel [open $netlist_path]
     set text [read $channel]
     close $channel
-    set names [regexp -all -inline -line -nocase {^\s*\.subckt\s+(\S+)} $text]
-    if {[llength $names] != 2} {
-        refuse "the netlist holds [expr {[llength $names] / 2}] subcircuits, one expected"
+    if {[catch {golden::netlist::cell $text} cell]} {
+        refuse $cell
     }
-    set cell [lindex $names 1]
     set pair [element $text $hold_side]
     set m1 [element $text $switch]
     if {![string equal -nocase [dict get $pair gate] sense]} {

@@ -125,4 +125,13 @@ test body-no-endc {a bench without .endc is refused} -body {
     refusal {golden::netlist::bench_body "Title\nV1 a 0 1\n.end\n" one}
 } -result {GOLDEN NETLIST}
 
+test cell-one {the one subcircuit of a netlist is named} -body {
+    golden::netlist::cell ".subckt spectroscopy vdd vss\nR1 vdd vss 1k\n.ends\n"
+} -result spectroscopy
+
+test cell-none-or-two {a netlist with no subcircuit or two is refused} -body {
+    list [refusal {golden::netlist::cell "R1 a 0 1k\n"}] \
+        [refusal {golden::netlist::cell ".subckt one a\n.ends\n.SUBCKT two a\n.ends\n"}]
+} -result {{GOLDEN NETLIST} {GOLDEN NETLIST}}
+
 cleanupTests

@@ -274,7 +274,7 @@ The Rh term is -29.16 mV in the triangular limiting case and -0.13 mV for the pr
 
 The resolution is the difference between a bench's figure at the default tolerances and at reltol 1e-4 with half the time step, or the last printed digit where that is larger (`invariants/resolution.csv`). Every bench figure stands at least 24 times above its resolution (Ci, 52 uV against 2.1 uV), so no term needs a stand-in that enlarges it, and `make invariants` fails a figure that falls under five times its resolution.
 
-Two benches were changed so that each isolates its term.
+Two benches were changed so that each isolates its term. The figures below come from study runs of 2026-12-24 of the two bench decks, filled as `make invariants` fills them, with the read time, the stand-in, the gate step or the input shape changed one at a time; the decks of those runs are not committed.
 
 - The turn-off bench takes out the hold-side input device. Its source lags the ramp and relaxes after M1 turns off, reaching the hold node through its Cgs within the 1 ns read. With the device in place the step read 10 ns after the edge was 0.076 mV larger at input_min than at 1 ns, and the level dependence of that relaxation turned the drain-capacitance figure from +0.003 mV to -0.014 mV. Without it the step moves by 0.3 uV from 1 ns to 10 ns. The gate now steps in 0.1 ps, because a 1 ps step adds the charge that M1 conducts while it turns off (0.7 uV at input_min).
 - The slow and ideal-gain benches hold the input at its peak until the falling edge. An input left to decay for the 2 us before the edge fell 17 mV below the held value at input_max and turned part of the tail to the hold side before the edge, so the edge term shrank with the level and the Ci figure (+0.078 mV) measured that decay.
