@@ -1003,7 +1003,7 @@ proc golden::datasheet::publish {run description figures folder stamp} {
         "" \
         [table {Corner Process "vdd (V)" Resistors Capacitors} $corner_rows] \
         "" \
-        "The benches are the sign-off's own, with 10 uA into `ibias` and 1 pF on `out`. The pulse train runs five CR-RC2 pulses, 2.5 V first and 0.5 V last, and reads each held value five peaking times after its peak. The droop bench holds 2.5 V and then 0.5 V for 100 us each. The mismatch run repeats the pulse train in 40 samples at tt, 27 C." \
+        "The benches are the sign-off's own, with 10 uA into `ibias` and 1 pF on `out`. The pulse train runs five CR-RC2 pulses, 2.5 V first and 0.5 V last, and reads each held value five peaking times after its peak. The droop bench holds 2.5 V and then 0.5 V for 100 us each. The mismatch run repeats the pulse train in 40 samples at tt, 27 C. The reset input `rst` is active high, and a reset must be at least 200 ns wide at half of `vdd`, the width of the reset in every bench, whose edges take 5 ns. A shorter reset can leave part of the held value on the hold capacitor, and the next, smaller peak then reads high." \
         "" \
         "## 2 Summary" \
         "" \
